@@ -1,0 +1,51 @@
+# PUMGY build: netlists and layouts from design/notch.tcl, tests and sign-off
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DESIGN = design/notch.tcl
+CELLS = gm_unit
+PACKAGE = bin/pumgy $(wildcard lib/pumgy/*.tcl)
+
+NETLISTS = $(CELLS:%=build/cells/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layout views test pending signoff check clean
+
+all: netlists layout
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: $(DESIGN) $(PACKAGE)
+	bin/pumgy netlist -design $(DESIGN) -out build/cells $*
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl $(DESIGN) $(PACKAGE)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/logs
+	PUMGY_DESIGN=$(DESIGN) PUMGY_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+		</dev/null >build/logs/$*.layout.log 2>&1 || { cat build/logs/$*.layout.log >&2; exit 1; }
+
+# Refresh the committed netlists after a change of the design file
+views: netlists
+	cp $(NETLISTS) cells/
+
+test:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff:
+	signoff run signoff/notch.toml
+
+# Everything from source, then the tests and the whole sign-off
+check:
+	rm -rf build/cells build/gds
+	$(MAKE) all
+	$(MAKE) test
+	$(MAKE) pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

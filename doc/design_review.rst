@@ -1,0 +1,75 @@
+Design review findings
+======================
+
+This is the project's own table of the findings of "Design review of the PUMGY plan", kept with the review's IDs DR1 to DR10. Each row gives the failing case with the review's numbers, the fix taken into "PUMGY architecture", and what covers the finding, either a check that runs now or the step of that plan's "Order of work" that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Eq. (2) is exact only where Cgyr equals Cnotch. At 90 pF per half against 40 pF (ss -40 C, u = 5 mS) the loss is about 38 ohm (linear AC 36.8 to 38.3 ohm) where eq. (2) gives 20 ohm, and 10 pF at P raises it to about 46 ohm against the 25 ohm row.
+     - The sizer uses the full expression 2 (Go1 + Go2 Cg/Cn) / (Gm1 Gm2) with the capacitance at P, keeps the largest per-half Cgyr at or below Cnotch and favours a long L for Gm2.
+     - Step 4 builds the check of the full expression against linear AC at Cg/Cn of 0.25, 1 and 2.25 (see `Open points`_). The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
+   * - DR2
+     - high
+     - The planned 1 % linear cross-check at the paper's worked point (Cg 10 pF, Cn 40 pF) could not pass. AC gives 3.35 ohm and eq. (2) 7.67 ohm, while eq. (2) without its factor 2 gives 3.83 ohm and comes closer.
+     - Eq. (2) is checked against AC where Cg = Cn (7.65 against 7.67 ohm) and the full expression at the paper's point, both to 1 %. The 7.7 ohm worked value remains a test of eq. (2) alone.
+     - Step 4 builds the linear cross-check and the rgyr_factor_two fault, which must fail it.
+   * - DR3
+     - high
+     - A regulator stuck at zero current leaves every unit off. vdiff then reads about 0 mV and the supply current about 0 mA, so both start-up checks pass. Turn-on from all-off restarts the regulator with vdd already up, which a ramp-only bench never tries.
+     - A second start-up event (every Gm unit switched on from all-off with vdd steady) and a new binding row, startup_current, held to 0.9 to 1.1 of the operating-point current.
+     - Step 5 builds the regulator, the startup bench with both events for the startup and startup_current rows at all seven corners, and the startup_removed fault. Step 8 runs the rows after extraction.
+   * - DR4
+     - high
+     - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
+     - Regulate gm instead of current. A replica loop sets the shared rail so that the unit gm follows 1/R, and at ss -40 C it saturates with the pass device fully on. Header and footer are plain enable switches that drop at most 5 mV together at ss -40 C.
+     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl), and benches/gm_unit_switch.sp measures their summed drop on one gm_unit at ss -40 C. The unit bench of step 2 reports that drop after extraction at every corner. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
+   * - DR5
+     - medium
+     - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
+     - Device tables with a VDS axis, the trip-point table swept over its rail from 0.6 to 1.2 V, and gm and go for the transistor cross-check taken from an ngspice operating point of the unit at each corner.
+     - Step 3 builds the tables and the check of one entry against a separate ngspice operating point, taken at a rail below 1.2 V (see `Open points`_). Step 5 builds the transistor cross-check.
+   * - DR6
+     - medium
+     - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
+     - The notch frequency is the lowest frequency at which Im Z crosses zero from negative to positive, now the specification's wording. The bench searches a bracket around the eq. (3) value, and a crossing on the bracket's edge fails the run.
+     - Step 5 builds the tuning bench for tune_low and tune_high, and a test of it on that word with a wide sweep (see `Open points`_).
+   * - DR7
+     - high
+     - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
+     - The plan's range and area were redone with the kit's corner values and the regulated gm spread, giving two Cnotch of about 54 pF and about 92 pF of bank MiM (about 130,000 um2 with pitch). The sizer reports area and explores a smaller unit gm at a longer L, and the MiM rules are checked for what may sit under capm.
+     - Step 5 builds the sizer's area estimate and tune_low and tune_high at the ss and ff corners, which carry the kit's high and low capacitor corners. Step 8 draws the whole notch for the area row and compares the estimate with signoff's area figure (see `Open points`_).
+   * - DR8
+     - high
+     - The conversion is the magnitude of a near zero-mean ratio, and its logarithm has a long tail toward very good samples. Mean plus three sigma of the dB values sits about 23 dB above the per-component sigma and would demand a sigma of 0.068 %.
+     - The specification holds the magnitude in percent, with its 3-sigma point at most 1 % (-40 dB). The budget is then about 0.7 % at ss -40 C.
+     - Step 5 builds the mismatch bench for dm_to_cm at all seven corners with 40 samples, and step 8 runs it after extraction. Step 5 also checks one sample's conversion against a hand calculation from its simulated Gm2 imbalance (see `Open points`_).
+   * - DR9
+     - high
+     - Three planted faults were bound to rows that cannot catch them. A placement asymmetry sits in both copies of one extracted cell and cancels in fI - fQ. A Gm2 inverter at half of 0.35 um has no pfet_01v8_lvt model, and a crash is no catch. At 0.7 um one inverter of twelve moves Rgyr by -5 to +8 %, and one finger of a 31-unit bank moves the lowest notch by 1.6 %.
+     - Each fault is bound to a row that can catch it. The half-length fault covers all Gm2 units, so Gm2 needs L of 0.7 um or more (the design file sets 0.7 um for every inverter of gm_unit). The spread and range catches stay listed misses, the spread fault is release-only, and no length, pair or margin is chosen to make a fault visible.
+     - The [[fault]] entries gm2_half_length (rgyr) and gm2_half_length_one_side (dm_to_cm) come with step 5, centroid_asymmetric with the layout check in step 2, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
+   * - DR10
+     - high
+     - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.
+     - Both statistical rows share one bench, transients are short, word sweeps loop inside one ngspice run, and the spread fault is release-only.
+     - CI (.ci/run, then make check) runs the whole build, the tests and signoff, and the time of that run is recorded in the closing note of the first issue. Each later landing records its own. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
+
+Open points
+-----------
+
+The review asks for these checks, which the "Verification" section of "PUMGY architecture" does not list:
+
+- The full Rgyr expression against linear AC at Cg/Cn of 2.25 as well as at 0.25 and 1 (DR1).
+- The table entry checked against a separate operating point taken at a rail below 1.2 V, where the plan leaves the rail open (DR5).
+- A test of the tuning bench on the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C, swept to 1 GHz (DR6).
+- The sizer's area estimate against signoff's area figure (DR7).
+- One sample's conversion against a hand calculation from its simulated Gm2 imbalance (DR8).

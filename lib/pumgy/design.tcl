@@ -1,0 +1,280 @@
+# Design file reader
+namespace eval ::pumgy::design {
+    # limits
+    variable kit sky130A
+    variable models {
+        nmos sky130_fd_pr__nfet_01v8_lvt
+        pmos sky130_fd_pr__pfet_01v8_lvt
+    }
+    # The kit allows a shorter nfet_01v8_lvt, but pfet_01v8_lvt has no model
+    # below 0.35 um, so both devices keep this minimum.
+    variable min_length 0.35
+    variable min_width 0.42
+
+    # entries of each cell and the sides they need
+    variable cells {
+        gm_unit {
+            inv1 {n p} inv2 {n p} inv3 {n p} inv4 {n p} inv5 {n p} inv6 {n p}
+            header {p} footer {n}
+        }
+    }
+    # The common-centroid layout splits every device of these pairs into two
+    # halves, so their finger counts must be even.
+    variable pairs {
+        gm_unit {{inv1 inv2} {inv3 inv6} {inv4 inv5}}
+    }
+
+    variable usage {kit NAME supply VOLTS device {ROLE MODEL} cell {NAME BODY}}
+    variable loaded
+}
+
+proc ::pumgy::design::read {path} {
+    variable usage
+    variable loaded
+    set name [::pumgy::display $path]
+    if {![file isfile $path]} {
+        return -code error "design: $name: no such file"
+    }
+    if {[catch {open $path r} channel]} {
+        return -code error "design: $name: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+
+    # The child knows only the four design commands.
+    set child [interp create -safe]
+    set commands [$child eval {info commands}]
+    set spaces [$child eval {namespace children ::}]
+    foreach command $commands {
+        $child hide $command
+    }
+    foreach space $spaces {
+        $child invokehidden namespace delete $space
+    }
+    foreach command [dict keys $usage] {
+        $child alias $command ::pumgy::design::Command $command
+    }
+
+    # run one command at a time to know its line
+    set loaded [dict create devices {} cells {}]
+    set chunk ""
+    set start 1
+    set line 0
+    try {
+        foreach row [split $text \n] {
+            incr line
+            append chunk $row \n
+            if {![info complete $chunk]} {
+                continue
+            }
+            if {[catch {$child eval $chunk} message options]} {
+                lassign [dict get $options -errorcode] class kind what command
+                if {"$class $kind $what" eq "TCL LOOKUP COMMAND"} {
+                    set message "unknown command $command, a design file has only kit, supply, device and cell"
+                }
+                return -code error "design: $name line $start: [string map {\n { }} $message]"
+            }
+            set chunk ""
+            set start [expr {$line + 1}]
+        }
+        if {[string trim $chunk] ne ""} {
+            return -code error "design: $name line $start: command is not closed (missing brace, bracket or quote)"
+        }
+    } finally {
+        interp delete $child
+    }
+
+    if {[catch {Check $loaded} design]} {
+        return -code error "design: $name: $design"
+    }
+    dict set design file $name
+    return $design
+}
+
+proc ::pumgy::design::Command {command args} {
+    variable usage
+    variable loaded
+    set form [dict get $usage $command]
+    if {[llength $args] != [llength $form]} {
+        error "wrong # args: should be \"$command $form\""
+    }
+    switch $command {
+        kit - supply {
+            if {[dict exists $loaded $command]} {
+                error "$command given twice"
+            }
+            dict set loaded $command [lindex $args 0]
+        }
+        device {
+            lassign $args role model
+            if {$role ni {nmos pmos}} {
+                error "device role $role is unknown, expected nmos or pmos"
+            }
+            if {[dict exists $loaded devices $role]} {
+                error "device $role given twice"
+            }
+            dict set loaded devices $role $model
+        }
+        cell {
+            lassign $args cell body
+            if {[dict exists $loaded cells $cell]} {
+                error "cell $cell given twice"
+            }
+            dict set loaded cells $cell $body
+        }
+    }
+    return
+}
+
+# Checks the loaded design and returns it with every size in canonical order.
+proc ::pumgy::design::Check {design} {
+    variable kit
+    variable models
+    variable cells
+
+    foreach key {kit supply} {
+        if {![dict exists $design $key]} {
+            error "$key is missing"
+        }
+    }
+    if {[dict get $design kit] ne $kit} {
+        error "kit [dict get $design kit] is not installed, only $kit"
+    }
+    set supply [dict get $design supply]
+    if {![IsNumber $supply] || $supply <= 0} {
+        error "supply $supply is not a positive number of volts"
+    }
+
+    dict for {role wanted} $models {
+        if {![dict exists $design devices $role]} {
+            error "device $role is missing"
+        }
+        set model [dict get $design devices $role]
+        if {$model eq $wanted} {
+            continue
+        }
+        if {[regexp {^(.+?)__} $model -> library] && [string first ${library}__ $wanted] != 0} {
+            error "device $role model $model is from $library, not from kit $kit (the project's $role is $wanted)"
+        }
+        error "device $role model $model is not the project's $role $wanted"
+    }
+
+    foreach cell [dict keys [dict get $design cells]] {
+        if {![dict exists $cells $cell]} {
+            error "cell $cell is unknown, expected one of: [dict keys $cells]"
+        }
+    }
+    set checked {}
+    dict for {cell entries} $cells {
+        if {![dict exists $design cells $cell]} {
+            error "cell $cell is missing"
+        }
+        dict set checked $cell [CheckCell $cell [dict get $design cells $cell]]
+    }
+    return [dict create kit $kit supply $supply devices [dict get $design devices] cells $checked]
+}
+
+proc ::pumgy::design::CheckCell {cell body} {
+    variable cells
+    variable pairs
+    set entries [dict get $cells $cell]
+
+    IsDict "cell $cell body" $body
+    foreach entry [dict keys $body] {
+        if {![dict exists $entries $entry]} {
+            error "cell $cell: entry $entry is unknown, expected one of: [dict keys $entries]"
+        }
+    }
+
+    set checked {}
+    dict for {entry sides} $entries {
+        if {![dict exists $body $entry]} {
+            error "cell $cell: entry $entry is missing"
+        }
+        set pair {}
+        foreach candidate [dict get $pairs $cell] {
+            if {$entry in $candidate} {
+                set pair $candidate
+            }
+        }
+        set given [dict get $body $entry]
+        IsDict "cell $cell $entry" $given
+        foreach side [dict keys $given] {
+            if {$side ni $sides} {
+                error "cell $cell $entry: side $side is unknown, expected $sides"
+            }
+        }
+        foreach side $sides {
+            if {![dict exists $given $side]} {
+                error "cell $cell $entry: side $side is missing"
+            }
+            dict set checked $entry $side \
+                [CheckSize "cell $cell $entry $side" [dict get $given $side] $pair]
+        }
+    }
+    return $checked
+}
+
+proc ::pumgy::design::CheckSize {where size pair} {
+    variable min_length
+    variable min_width
+
+    IsDict $where $size
+    foreach key [dict keys $size] {
+        if {$key ni {w l nf}} {
+            error "$where: key $key is unknown, expected w l nf"
+        }
+    }
+    foreach key {w l nf} {
+        if {![dict exists $size $key]} {
+            error "$where: $key is missing"
+        }
+    }
+    dict with size {}
+    foreach key {w l} {
+        if {![IsNumber [set $key]]} {
+            error "$where: $key [set $key] is not a number"
+        }
+    }
+    if {$l < $min_length} {
+        error "$where: l $l um is under the project's minimum of $min_length um"
+    }
+    if {$w < $min_width} {
+        error "$where: w $w um is under the kit's minimum of $min_width um"
+    }
+    if {![regexp {^[1-9][0-9]*$} $nf]} {
+        error "$where: nf $nf is not a positive integer"
+    }
+    if {$pair ne "" && $nf % 2} {
+        error "$where: nf $nf is odd, but the common-centroid layout splits\
+            each device of the [join $pair /] pair into two halves"
+    }
+    return [dict create w $w l $l nf $nf]
+}
+
+# A plain decimal number, so Inf, NaN, hex and octal are refused.
+proc ::pumgy::design::IsNumber {value} {
+    regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc ::pumgy::design::IsDict {where value} {
+    if {[catch {dict size $value} count] || [llength $value] != 2 * $count} {
+        error "$where is not a dict of distinct keys"
+    }
+}
+
+# helpers for the generators
+proc ::pumgy::design::size {design cell entry side} {
+    if {![dict exists $design cells $cell $entry $side]} {
+        return -code error "design: no size for $cell $entry $side"
+    }
+    dict get $design cells $cell $entry $side
+}
+
+proc ::pumgy::design::model {design side} {
+    set roles {n nmos p pmos}
+    if {![dict exists $roles $side]} {
+        return -code error "design: side $side is unknown, expected n or p"
+    }
+    dict get $design devices [dict get $roles $side]
+}

@@ -1,0 +1,45 @@
+# PUMGY
+
+PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-band. The notch hangs on the mixer output beside the TIA input and sinks close-in blocker current before it reaches the TIA. It is made of switched Nauta inverter transconductors on SKY130 at 1.2 V (nfet_01v8_lvt and pfet_01v8_lvt at L of 0.35 um or more, cap_mim_m3_1 for every capacitor). PUMGY is a Tcl package with a command front end, bin/pumgy; it writes the netlists and the Magic layouts from one design file, design/notch.tcl.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | writes the netlists to build/cells and the layouts to build/gds from design/notch.tcl |
+| `make check` | the test command: rebuilds every netlist and layout from source, runs the tcltest suites, prints signoff/pending and runs `signoff run signoff/notch.toml` whole |
+| `make views` | copies the netlists just built over the committed ones in cells/ after a change of the design file |
+| `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
+
+`make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 and tcllib | the package, bin/pumgy and the tests |
+| Magic | the layout generators, run on the kit's sky130A.magicrc |
+| ngspice | the benches |
+| netgen, KLayout | LVS and DRC, run by signoff |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification's benches over corners and mismatch |
+| sky130A under $PDK_ROOT | devices, models and rules |
+
+.ci/run checks each tool, installs the Debian packages of any that is missing, and runs `make check`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| bin/pumgy | command front end |
+| lib/pumgy/ | Tcl package: design file reader and netlist writer |
+| design/notch.tcl | the design file, the one source of sizes |
+| cells/ | generated SPICE netlists, the schematics for LVS |
+| layout/ | Magic Tcl layout generators |
+| benches/ | ngspice decks |
+| signoff/ | notch.toml, notch.limits.toml (copy of the specification) and pending |
+| doc/ | cell notes and the design review table |
+| tests/ | tcltest suites (tests/all.tcl), cases and planted faults |
+
+## Status
+
+The unit cell gm_unit is drawn and passes DRC, LVS and extraction in signoff. The rest of the plan (tables, equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
