@@ -13,6 +13,6 @@ cell gm_unit {
     inv4   {n {w 10 l 0.7 nf 8} p {w 20 l 0.7 nf 8}}
     inv5   {n {w 10 l 0.7 nf 8} p {w 20 l 0.7 nf 8}}
     inv6   {n {w 10 l 0.7 nf 8} p {w 20 l 0.7 nf 8}}
-    header {p {w 10 l 0.35 nf 24}}
-    footer {n {w 10 l 0.35 nf 12}}
+    header {p {w 10 l 0.35 nf 48}}
+    footer {n {w 10 l 0.35 nf 48}}
 }

@@ -15,12 +15,16 @@ namespace eval gm_unit {
     }
     variable pairs {{inv1 inv2} {inv3 inv6} {inv4 inv5}}
 
+    # Largest distance allowed between the gate centroids of a pair (um)
+    variable centroid_tolerance 0.05
+
     # Routing pitch (um)
     variable gap 0.6
     variable clear 0.45
     variable bus_space 0.4
     variable bus_max 1.5
-    variable band_min 3.6
+    variable rail_max 4.0
+    variable band_min 6.0
     variable chan_width 0.4
     variable chan_pitch 0.8
     variable strap_width 0.6
@@ -44,9 +48,16 @@ proc gm_unit::dummy {side size} {
 proc gm_unit::columns {design} {
     variable inverter_nets
     variable pairs
-    set columns {}
+    set footer [pumgy::design::size $design gm_unit footer n]
+    set header [pumgy::design::size $design gm_unit header p]
     set first [lindex $pairs 0 0]
-    lappend columns [dict create kind dummy \
+    set last [lindex $pairs end 0]
+
+    # The switches are split over the two row ends, so the rails feed the row from both sides
+    set columns {}
+    lappend columns [dict create kind dummy name dummy1 n [dummy n $footer] p [dummy p $header]]
+    lappend columns [switch_column $footer $header 0]
+    lappend columns [dict create kind dummy name dummy2 \
         n [dummy n [pumgy::design::size $design gm_unit $first n]] \
         p [dummy p [pumgy::design::size $design gm_unit $first p]]]
     set index 0
@@ -57,7 +68,7 @@ proc gm_unit::columns {design} {
         lassign $pair a b
         foreach {entry half} [list $a a $b a $b b $a b] {
             lassign [dict get $inverter_nets $entry] in out
-            set column [dict create kind pair entry $entry half $half]
+            set column [dict create kind pair name $entry half $half]
             foreach side {n p} {
                 set size [pumgy::design::size $design gm_unit $entry $side]
                 set source [expr {$side eq "n" ? "vbot" : "vtop"}]
@@ -68,34 +79,48 @@ proc gm_unit::columns {design} {
         }
         incr index
     }
-    set last [lindex $pairs end 0]
-    lappend columns [dict create kind dummy \
+    lappend columns [dict create kind dummy name dummy3 \
         n [dummy n [pumgy::design::size $design gm_unit $last n]] \
         p [dummy p [pumgy::design::size $design gm_unit $last p]]]
-    set footer [pumgy::design::size $design gm_unit footer n]
-    set header [pumgy::design::size $design gm_unit header p]
-    lappend columns [dict create kind switch \
-        n [segment n $footer [dict get $footer nf] en vbot vss] \
-        p [segment p $header [dict get $header nf] enb vtop vddg]]
-    lappend columns [dict create kind dummy n [dummy n $footer] p [dummy p $header]]
+    lappend columns [switch_column $footer $header 1]
+    lappend columns [dict create kind dummy name dummy4 n [dummy n $footer] p [dummy p $header]]
     return $columns
+}
+
+# One half of the footer and header; an odd finger count puts the extra finger on the right
+proc gm_unit::switch_column {footer header right} {
+    set column [dict create kind switch name {footer header}]
+    foreach side {n p} size [list $footer $header] gate {en enb} drain {vbot vtop} source {vss vddg} {
+        set nf [dict get $size nf]
+        set half [expr {$right ? $nf - $nf / 2 : $nf / 2}]
+        dict set column $side [segment $side $size $half $gate $drain $source]
+    }
+    return $column
 }
 
 proc gm_unit::diff_width {segment} {
     expr {[dict get $segment nf] * ([dict get $segment l] + 0.29) + 0.29}
 }
 
-# Bus centres and width in a band of rows
-proc gm_unit::buses {low high nets} {
+# Bus centres and widths in the band of a row; the rails carry the unit current and
+# take three shares of the band, the outputs one
+proc gm_unit::buses {low high nets rails} {
     variable bus_space
     variable bus_max
-    set pitch [expr {($high - $low) / double([llength $nets])}]
-    set width [expr {min($bus_max, $pitch - $bus_space)}]
-    set result {}
-    set k 0
+    variable rail_max
+    set shares 0
     foreach net $nets {
-        dict set result $net [list [expr {$low + $pitch * ($k + 0.5)}] $width]
-        incr k
+        incr shares [expr {$net in $rails ? 3 : 1}]
+    }
+    set share [expr {($high - $low - $bus_space * [llength $nets]) / double($shares)}]
+    set result {}
+    set y $low
+    foreach net $nets {
+        set rail [expr {$net in $rails}]
+        set room [expr {$share * ($rail ? 3 : 1) + $bus_space}]
+        set width [expr {min($rail ? $rail_max : $bus_max, $room - $bus_space)}]
+        dict set result $net [list [expr {$y + $room / 2.0}] $width]
+        set y [expr {$y + $room}]
     }
     return $result
 }
@@ -199,8 +224,8 @@ proc gm_unit::draw {design gds} {
     set p_top [expr {$p_low + $hp}]
     set ring_p_top [expr {$p_top + $clear + $t}]
 
-    set nbus [buses [expr {$n_low + 0.2}] [expr {$n_top - 0.2}] {vss vbot outn outp}]
-    set pbus [buses [expr {$p_low + 0.2}] [expr {$p_top - 0.2}] {outp outn vtop vddg}]
+    set nbus [buses [expr {$n_low + 0.2}] [expr {$n_top - 0.2}] {vss vbot outn outp} {vss vbot}]
+    set pbus [buses [expr {$p_low + 0.2}] [expr {$p_top - 0.2}] {outp outn vtop vddg} {vtop vddg}]
 
     # Wells and rings
     rect nwell [expr {$xl - $t - 0.18}] $nwell_low [expr {$xr + $t + 0.18}] [expr {$ring_p_top + $t + 0.18}]
@@ -208,6 +233,7 @@ proc gm_unit::draw {design gds} {
     ring ntap $xl $ring_p_bottom $xr $ring_p_top
 
     # Devices, strips and gate bars
+    set rows {n {} p {}}
     set index 0
     foreach column $columns {
         if {[dict get $column kind] eq "strap"} continue
@@ -226,6 +252,12 @@ proc gm_unit::draw {design gds} {
                 set bus $pbus
             }
             place [dict get $dev cell] x$side$index $ox $oy
+            set name [dict get $column name]
+            if {[dict get $column kind] eq "switch"} {
+                set name [lindex $name [expr {$side eq "p"}]]
+            }
+            dict lappend rows $side [list $name.$side [dict get $column kind] \
+                [lmap v [list [expr {$dx1 + $ox}] [expr {$dy1 + $oy}] [expr {$dx2 + $ox}] [expr {$dy2 + $oy}]] {on_grid $v}]]
             set gate_y [expr {[dict get $dev gate_y] + $oy}]
             set left [expr {$dx1 + $ox}]
             set l [dict get $seg l]
@@ -336,9 +368,61 @@ proc gm_unit::draw {design gds} {
         incr index
     }
 
+    # Inner rails, named at the middle of the row, where the drop is largest, for the benches' probes
+    foreach {net bus} [list vbot $nbus vtop $pbus] {
+        lassign [dict get $bus $net] by bw
+        set mid [expr {($row_x1 + $row_x2) / 2.0}]
+        box_um [expr {$mid - 0.2}] [expr {$by - 0.1}] [expr {$mid + 0.2}] [expr {$by + 0.1}]
+        label $net c m2
+    }
+
     select top cell
     file mkdir [file dirname $gds]
     gds write $gds
+    describe [file rootname $gds].layout.json $rows
+}
+
+# What the layout means to hold, for the layout check: rows with their end dummies,
+# common-centroid pairs and the guard ring of each device group
+proc gm_unit::describe {path rows} {
+    variable pairs
+    variable centroid_tolerance
+    package require json::write
+    json::write indented true
+    set row_list {}
+    set rings {}
+    foreach side {n p} name {nmos pmos} tap {ptap ntap} {
+        set segments {}
+        set devices {}
+        foreach segment [dict get $rows $side] {
+            lassign $segment device kind box
+            lappend segments [json::write object device [json::write string $device] \
+                dummy [expr {$kind eq "dummy" ? "true" : "false"}] box [json::write array {*}$box]]
+            if {$device ni $devices} {
+                lappend devices $device
+            }
+        }
+        lappend row_list [json::write object name [json::write string $name] \
+            segments [json::write array {*}$segments]]
+        lappend rings [json::write object tap [json::write string $tap] \
+            devices [json::write array {*}[lmap d $devices {json::write string $d}]]]
+    }
+    set pair_list {}
+    foreach pair $pairs {
+        foreach side {n p} {
+            lappend pair_list [json::write array {*}[lmap d $pair {json::write string $d.$side}]]
+        }
+    }
+    set text [json::write object \
+        cell [json::write string gm_unit] \
+        generator [json::write string layout/gm_unit.tcl] \
+        centroid_tolerance_um $centroid_tolerance \
+        rows [json::write array {*}$row_list] \
+        pairs [json::write array {*}$pair_list] \
+        rings [json::write array {*}$rings]]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
 }
 
 if {[catch {

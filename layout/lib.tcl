@@ -4,7 +4,7 @@ namespace eval pumgy::draw {
     variable grid 0.005
     variable tap_half 0.25
     variable ring_metal_half 0.165
-    namespace export box_um rect device place via1 via2 ring port_label
+    namespace export on_grid box_um rect device place via1 via2 ring port_label
 }
 
 # Coordinates are in um, snapped to the manufacturing grid

@@ -1,0 +1,117 @@
+gm_unit: the switched Nauta unit
+================================
+
+gm_unit is one switched Nauta transconductor, the unit from which Gm1 and Gm2 of the gyrator are built. INV1 and INV2 are the transconductors (inp to outn, inn to outp). INV3 and INV6 are diode connected on outp and outn, and INV4 and INV5 are cross coupled between them, so a differential signal sees only the output conductance while the common mode sees a low impedance that holds the outputs at the trip point. All six inverters sit between the unit's rail vddg and vss through a pMOS header and an nMOS footer. These are plain switches, fully on or fully off, and nothing is switched in the signal path.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - analog in
+     - differential input, biased at the trip point by the driving unit's loads
+   * - outp, outn
+     - analog out
+     - differential output current; outn is driven by inp
+   * - en
+     - digital in
+     - footer gate, active high, driven from vdd
+   * - enb
+     - digital in
+     - header gate, active low, driven from vdd so that the header is fully off when vddg is below vdd
+   * - vddg
+     - supply
+     - the regulated gyrator rail, also the pMOS body
+   * - vss
+     - ground
+     - also the nMOS body
+
+The inner rails vtop (header drain, pMOS sources) and vbot (footer drain, nMOS sources) are named in the netlist and labelled in the layout for the benches' probes.
+
+Sizes
+-----
+
+The sizes are hand-set from the early budget of the plan ("PUMGY architecture", section "Early budget") and live in design/notch.tcl, from which bin/pumgy writes cells/gm_unit.spice and layout/gm_unit.tcl draws the layout. The sizer will replace them. Widths are per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - Finger width (um)
+     - L (um)
+     - Fingers
+     - Reason
+   * - INV1, INV2 nMOS
+     - nfet_01v8_lvt
+     - 10
+     - 0.7
+     - 16
+     - The gyrator study's 157 um case at L 0.7 um gave 18.7 ohm at ss -40 C with 40 pF per half and 1.3 mA for eight units, inside the 25 ohm row with room for the capacitance at P. Rounded to 16 fingers of 10 um.
+   * - INV1, INV2 pMOS
+     - pfet_01v8_lvt
+     - 20
+     - 0.7
+     - 16
+     - Twice the nMOS width, as in the budget's inverter, which trips at 541 mV at ss -40 C and 627 mV at ff 85 C.
+   * - INV3 to INV6 nMOS
+     - nfet_01v8_lvt
+     - 10
+     - 0.7
+     - 8
+     - Half the transconductor, as in the study. INV4 and INV5 equal INV3 and INV6, so the loads cancel to the output conductance and show no negative conductance.
+   * - INV3 to INV6 pMOS
+     - pfet_01v8_lvt
+     - 20
+     - 0.7
+     - 8
+     - As above.
+   * - header
+     - pfet_01v8_lvt
+     - 10
+     - 0.35
+     - 48
+     - Header and footer together drop at most 5 mV at ss -40 C, where the unit current falls by about 10 % for every 10 mV lost (design review, DR4).
+   * - footer
+     - nfet_01v8_lvt
+     - 10
+     - 0.35
+     - 48
+     - As above. Each switch is split into two halves at the two ends of its row, and the halves share a column, so equal finger counts cost no width.
+
+L of 0.7 um for every inverter gives a gm/gds of 46 at ss -40 C (44 to 54 over the corners) and keeps Gm2 long enough for the half-length fault of the plan (design review, DR9).
+
+The switch drop was measured at ss -40 C and the full 1.2 V rail with the inputs held at the trip point (benches/gm_unit_switch.sp). On the schematic (`signoff sim signoff/notch.toml switch --corner ss_m40 --schematic`) the unit draws 164 uA and the header drops 2.38 mV and the footer 0.58 mV, 2.96 mV together. On the netlist extracted with wire resistance, in `signoff run signoff/notch.toml` (row unit_switch_drop), the drop from the vddg port to the middle of the inner rails is 4.50 mV at 159 uA. The difference is the resistance of the wiring, about 1.5 mV, which is why the switches are larger than the schematic alone asks for. A sweep of the finger count on the extracted netlist gave 5.50 mV at 36, 4.77 mV at 44 and 4.27 mV at 52 fingers.
+
+Layout
+------
+
+layout/gm_unit.tcl draws the cell with the kit's Magic device generators. The nMOS devices form one row inside a p-tap guard ring and the pMOS devices one row inside an n-tap guard ring in the n-well. From left to right each row holds a dummy, half of the switch, a dummy, the three pairs, a dummy, the other half of the switch and a dummy, so every row end has a dummy and every pair has a dummy of its own length beside it. Each pair is drawn as four segments in the order A B B A (INV1/INV2, INV3/INV6, INV4/INV5), so the two devices of a pair share their centroid.
+
+Source and drain strips drop onto horizontal metal 2 buses over each row, where the rails (vss, vbot, vtop, vddg) are three times as wide as the outputs. The gates are tied by metal 1 bars over the poly contacts and reach metal 1 buses in the channel between the rings through metal 2 jumpers. Metal 3 straps join the outputs of the two rows through the channel. Every port is labelled on metal 1 in the top cell, inp, inn, outp, outn, en and enb on the channel buses, vddg on the n-tap ring and vss on the p-tap ring. The generator also writes build/gds/gm_unit.layout.json beside the GDS, the rows, pairs and rings that it meant to draw.
+
+Results
+-------
+
+From `signoff run signoff/notch.toml` on this design file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic's full rules)
+     - no violation
+   * - LVS (Magic and netgen, with device sizes)
+     - 14 devices and 8 ports match
+   * - Extraction
+     - with wire resistance (parasitics = "rc")
+   * - Area
+     - 4854 um2 (119.8 um by 40.5 um)
+   * - Switch drop at ss -40 C, extracted
+     - 4.50 mV (at most 5 mV)
