@@ -25,6 +25,12 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl $(DESIGN) $(PACKAGE)
 	PUMGY_DESIGN=$(DESIGN) PUMGY_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
 		</dev/null >build/logs/$*.layout.log 2>&1 || { cat build/logs/$*.layout.log >&2; exit 1; }
 
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: layout-check
+layout-check: layout
+	$(PYTHON) layout/check_layout.py build/gds/gm_unit.gds build/gds/gm_unit.layout.json
+
 # Refresh the committed netlists after a change of the design file
 views: netlists
 	cp $(NETLISTS) cells/

@@ -31,7 +31,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
      - Regulate gm instead of current. A replica loop sets the shared rail so that the unit gm follows 1/R, and at ss -40 C it saturates with the pass device fully on. Header and footer are plain enable switches that drop at most 5 mV together at ss -40 C.
-     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl), and benches/gm_unit_switch.sp measures their summed drop on one gm_unit at ss -40 C. The unit bench of step 2 reports that drop after extraction at every corner. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
+     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the drop is 4.50 mV against the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
    * - DR5
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
@@ -56,7 +56,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - Three planted faults were bound to rows that cannot catch them. A placement asymmetry sits in both copies of one extracted cell and cancels in fI - fQ. A Gm2 inverter at half of 0.35 um has no pfet_01v8_lvt model, and a crash is no catch. At 0.7 um one inverter of twelve moves Rgyr by -5 to +8 %, and one finger of a 31-unit bank moves the lowest notch by 1.6 %.
      - Each fault is bound to a row that can catch it. The half-length fault covers all Gm2 units, so Gm2 needs L of 0.7 um or more (the design file sets 0.7 um for every inverter of gm_unit). The spread and range catches stay listed misses, the spread fault is release-only, and no length, pair or margin is chosen to make a fault visible.
-     - The [[fault]] entries gm2_half_length (rgyr) and gm2_half_length_one_side (dm_to_cm) come with step 5, centroid_asymmetric with the layout check in step 2, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
+     - The [[fault]] entries centroid_asymmetric, guard_ring_missing and dummy_missing are planted on the gm_unit generator and caught by the layout check (layout/check_layout.py). gm2_half_length (rgyr) and gm2_half_length_one_side (dm_to_cm) come with step 5, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
    * - DR10
      - high
      - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.

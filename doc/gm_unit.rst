@@ -86,7 +86,184 @@ The sizes are hand-set from the early budget of the plan ("PUMGY architecture", 
 
 L of 0.7 um for every inverter gives a gm/gds of 46 at ss -40 C (44 to 54 over the corners) and keeps Gm2 long enough for the half-length fault of the plan (design review, DR9).
 
-The switch drop was measured at ss -40 C and the full 1.2 V rail with the inputs held at the trip point (benches/gm_unit_switch.sp). On the schematic (`signoff sim signoff/notch.toml switch --corner ss_m40 --schematic`) the unit draws 164 uA and the header drops 2.38 mV and the footer 0.58 mV, 2.96 mV together. On the netlist extracted with wire resistance, in `signoff run signoff/notch.toml` (row unit_switch_drop), the drop from the vddg port to the middle of the inner rails is 4.50 mV at 159 uA. The difference is the resistance of the wiring, about 1.5 mV, which is why the switches are larger than the schematic alone asks for. A sweep of the finger count on the extracted netlist gave 5.50 mV at 36, 4.77 mV at 44 and 4.27 mV at 52 fingers.
+The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (`signoff sim signoff/notch.toml unit --corner ss_m40 --schematic`) the unit draws 164 uA and the header drops 2.38 mV and the footer 0.58 mV, 2.96 mV together. On the netlist extracted with wire resistance, in `signoff run signoff/notch.toml` (row unit_switch_drop), the drop from the vddg port to the middle of the inner rails is 4.50 mV at 159 uA. The difference is the resistance of the wiring, about 1.5 mV, which is why the switches are larger than the schematic alone asks for. Runs of `signoff run signoff/notch.toml` with other finger counts in the design file (both switches alike) gave 5.50 mV at 36, 4.77 mV at 44 and 4.27 mV at 52 fingers.
+
+Characterisation after extraction
+---------------------------------
+
+benches/gm_unit.sp holds the four signal ports of one unit at its trip point and measures, at the full rail and at a lower rail standing for the regulated one (vreg, 0.9 V in the deck), the differential transconductance gm, the differential output conductance go, the supply current, the header and footer drops and the output common mode. gm is the short-circuit differential output current over the differential input voltage at 1 kHz, which for a Nauta unit is the gm of one input inverter, and go is signed so that a cross-coupled pair stronger than the diode loads shows as negative. The figures below are from `make check` (its `signoff run signoff/notch.toml`, rows unit_*) on the netlist extracted with wire resistance. They are stretch rows until the sizer sets binding unit rows; only the drop at ss -40 C carries a limit (5 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rail
+     - Unit
+     - tt_27
+     - tt_m40
+     - tt_85
+     - ss_m40
+     - ss_85
+     - ff_m40
+     - ff_85
+
+   * - gm
+     - 1.2 V
+     - mS
+     - 7.92
+     - 4.37
+     - 9.76
+     - 1.77
+     - 7.24
+     - 8.09
+     - 12.1
+
+   * - gm
+     - 0.9 V
+     - mS
+     - 1.32
+     - 0.22
+     - 3.06
+     - 0.055
+     - 1.53
+     - 0.745
+     - 5.09
+
+   * - go
+     - 1.2 V
+     - uS
+     - 282
+     - 166
+     - 368
+     - 75.6
+     - 260
+     - 287
+     - 515
+
+   * - go
+     - 0.9 V
+     - uS
+     - 62.6
+     - 11.4
+     - 133
+     - 2.58
+     - 70.4
+     - 38.5
+     - 232
+
+   * - supply current
+     - 1.2 V
+     - uA
+     - 1192
+     - 448
+     - 1905
+     - 159
+     - 1209
+     - 1000
+     - 2741
+
+   * - supply current
+     - 0.9 V
+     - uA
+     - 134
+     - 16.6
+     - 399
+     - 3.69
+     - 179
+     - 62
+     - 765
+
+   * - header plus footer drop
+     - 1.2 V
+     - mV
+     - 34.3
+     - 11.7
+     - 59.3
+     - 4.5
+     - 40.2
+     - 24.5
+     - 80.8
+
+   * - header plus footer drop
+     - 0.9 V
+     - mV
+     - 5.19
+     - 0.627
+     - 16
+     - 0.17
+     - 7.99
+     - 2.04
+     - 28.1
+
+   * - header drop
+     - 1.2 V
+     - mV
+     - 25.4
+     - 8.83
+     - 43.1
+     - 3.46
+     - 29.4
+     - 18.4
+     - 58.4
+
+   * - header drop
+     - 0.9 V
+     - mV
+     - 4.19
+     - 0.522
+     - 12.6
+     - 0.146
+     - 6.41
+     - 1.67
+     - 21.9
+
+   * - footer drop
+     - 1.2 V
+     - mV
+     - 8.88
+     - 2.83
+     - 16.3
+     - 1.04
+     - 10.8
+     - 6.09
+     - 22.5
+
+   * - footer drop
+     - 0.9 V
+     - mV
+     - 0.996
+     - 0.105
+     - 3.38
+     - 0.0242
+     - 1.59
+     - 0.376
+     - 6.21
+
+   * - output common mode
+     - 1.2 V
+     - mV
+     - 581
+     - 562
+     - 598
+     - 541
+     - 582
+     - 580
+     - 612
+
+   * - output common mode
+     - 0.9 V
+     - mV
+     - 464
+     - 440
+     - 483
+     - 418
+     - 462
+     - 461
+     - 500
+
+At the full rail gm spreads by 6.8 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. It shows how little gm is left at the cold slow corner once the rail drops. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C the extracted unit gives 7.92 mS where the schematic gives 8.51 mS (tests/unit_bench.test), and the drop grows from 24.0 mV to 34.3 mV. The drops at the regulated rail (up to 28 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have.
+
+Two cross-checks in tests/unit_bench.test hold the bench to separate simulations on the schematic at tt 27 C. Its gm (8.5134 mS) agrees with the slope of a DC sweep of the differential input (8.5136 mS) within 1 %, and its header and footer drops (18.26 mV and 5.71 mV) agree with each switch's on-resistance, from a simulation of that switch alone, times the bench's supply current (18.05 mV and 5.68 mV) within 3 %.
 
 Layout
 ------
@@ -98,7 +275,7 @@ Source and drain strips drop onto horizontal metal 2 buses over each row, where 
 Results
 -------
 
-From `signoff run signoff/notch.toml` on this design file:
+From `signoff run signoff/notch.toml` on this design file, run by `make check`:
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +292,7 @@ From `signoff run signoff/notch.toml` on this design file:
      - 4854 um2 (119.8 um by 40.5 um)
    * - Switch drop at ss -40 C, extracted
      - 4.50 mV (at most 5 mV)
+   * - Layout check (`make layout-check`)
+     - clean
+   * - Planted layout faults (guard_ring_missing, dummy_missing, centroid_asymmetric)
+     - each caught by the layout check

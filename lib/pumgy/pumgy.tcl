@@ -19,5 +19,6 @@ proc ::pumgy::display {path} {
 
 source [file join $::pumgy::lib design.tcl]
 source [file join $::pumgy::lib netlist.tcl]
+source [file join $::pumgy::lib spice.tcl]
 
 package provide pumgy 0.1

@@ -9,6 +9,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make` | writes the netlists to build/cells and the layouts to build/gds from design/notch.tcl |
 | `make check` | the test command: rebuilds every netlist and layout from source, runs the tcltest suites, prints signoff/pending and runs `signoff run signoff/notch.toml` whole |
 | `make views` | copies the netlists just built over the committed ones in cells/ after a change of the design file |
+| `make layout-check` | runs the project's layout check (guard rings, end dummies, common centroids) on the built gm_unit |
 | `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
 
 `make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
@@ -21,6 +22,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | Magic | the layout generators, run on the kit's sky130A.magicrc |
 | ngspice | the benches |
 | netgen, KLayout | LVS and DRC, run by signoff |
+| KLayout's Python module (klayout) | the project's layout check, run with $PYTHON_EXE or python3 |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification's benches over corners and mismatch |
 | sky130A under $PDK_ROOT | devices, models and rules |
 
@@ -34,12 +36,12 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | lib/pumgy/ | Tcl package: design file reader and netlist writer |
 | design/notch.tcl | the design file, the one source of sizes |
 | cells/ | generated SPICE netlists, the schematics for LVS |
-| layout/ | Magic Tcl layout generators |
+| layout/ | Magic Tcl layout generators and the KLayout layout check |
 | benches/ | ngspice decks |
 | signoff/ | notch.toml, notch.limits.toml (copy of the specification) and pending |
-| doc/ | cell notes and the design review table |
+| doc/ | notes on gm_unit and the layout check, and the design review table |
 | tests/ | tcltest suites (tests/all.tcl), cases and planted faults |
 
 ## Status
 
-The unit cell gm_unit is drawn and passes DRC, LVS and extraction in signoff. The rest of the plan (tables, equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
+The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The rest of the plan (tables, equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
