@@ -136,4 +136,69 @@ test spice-3.8 {error lines and the lines around them} -body {
     } \n]
 } -result {{Error: measure  q  when(WHEN) : out of interval} {meas dc q when v(a)=5 failed!} {ERROR: fatal error in ngspice, exit(1)}}
 
+# several runs at once
+test spice-4.1 {runs come back in their own order, whatever finishes first} -body {
+    set runs {}
+    foreach volts {3 1 2} {
+        set path [deck parallel_$volts [string map [list "vin in 0 1" "vin in 0 $volts"] $divider]]
+        lappend runs [list $path [file join [file dirname $path] run] mid_v]
+    }
+    lmap values [pumgy::spice::run_all 2 $runs] {dict get $values mid_v}
+} -result {1.500000e+00 5.000000e-01 1.000000e+00}
+
+test spice-4.2 {one failed run fails them all, after every run has ended} -body {
+    set runs {}
+    foreach name {good_a bad good_b} {
+        set text [expr {$name eq "bad" ? [string map {"echo " "let twice = nosuch_v*2\necho "} $divider] : $divider}]
+        set path [deck $name $text]
+        lappend runs [list $path [file join [file dirname $path] run] mid_v]
+    }
+    list [catch {pumgy::spice::run_all 3 $runs} message] [string match "spice: *bad.sp: ngspice error: *" $message] \
+        [file exists [file join [temporaryDirectory] good_b run run.log]]
+} -result {1 1 1}
+
+test spice-4.3 {the number of processes is a whole number} -body {
+    pumgy::spice::run_all 0 {}
+} -returnCodes error -result {spice: jobs must be a whole number of processes, not 0}
+
+# templates
+test spice-5.1 {placeholders are filled} -body {
+    pumgy::spice::fill "l={{length}} w={{width}} again {{length}}" {length 0.5 width 10}
+} -result {l=0.5 w=10 again 0.5}
+
+test spice-5.2 {a placeholder without a value fails} -body {
+    pumgy::spice::fill "l={{length}} w={{width}}" {length 0.5}
+} -returnCodes error -result {spice: template value width is not given}
+
+test spice-5.3 {a value without a placeholder fails} -body {
+    pumgy::spice::fill "l={{length}}" {length 0.5 widht 10}
+} -returnCodes error -result {spice: template has no placeholder for widht}
+
+# model lines of a corner
+test spice-6.1 {a slow corner takes the high resistor and capacitor files} -body {
+    set lines [split [pumgy::spice::models {process ss temp -40 res high cap high}] \n]
+    list [llength [lsearch -all $lines "*parameters_fet_ss.spice"]] \
+        [llength [lsearch -all $lines "*rescap/res_high__cap_high.spice"]] [lindex $lines end]
+} -result {1 1 {.temp -40}}
+
+test spice-6.2 {a corner without res and cap is nominal} -body {
+    set lines [split [pumgy::spice::models {process tt temp 27}] \n]
+    list [llength [lsearch -all $lines "*parameters_res_nom.spice"]] \
+        [llength [lsearch -all $lines "*rescap/res_typical__cap_typical.spice"]]
+} -result {1 1}
+
+test spice-6.3 {an unknown process corner fails} -body {
+    pumgy::spice::models {process nokit temp 27}
+} -returnCodes error -result {spice: process corner nokit is not one of tt ss ff sf fs}
+
+test spice-6.4 {every file a corner names is in the kit} -body {
+    set missing {}
+    foreach line [split [pumgy::spice::models {process ff temp 85 res low cap low}] \n] {
+        if {[regexp {^\.include (.*)$} $line -> path] && ![file isfile $path]} {
+            lappend missing $path
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests

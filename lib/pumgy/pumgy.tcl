@@ -20,5 +20,6 @@ proc ::pumgy::display {path} {
 source [file join $::pumgy::lib design.tcl]
 source [file join $::pumgy::lib netlist.tcl]
 source [file join $::pumgy::lib spice.tcl]
+source [file join $::pumgy::lib corners.tcl]
 
 package provide pumgy 0.1
