@@ -63,6 +63,31 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - Both statistical rows share one bench, transients are short, word sweeps loop inside one ngspice run, and the spread fault is release-only.
      - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
 
+Second review: the rail regulator
+---------------------------------
+
+A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers come from one ngspice deck per corner (not kept in the repository) that holds the schematic gm_unit at its trip point through zero-volt sources from one common-mode source, as the unit's testbench does, and finds the trip point again 10 mV either side of a rail of 0.9, 1.0 and 1.2 V. The slope of the supply current over those 20 mV is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held, the slope is 1.6 to 1.8 times higher.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2.1
+     - high
+     - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. The deck gives a ratio of 3.99 to 4.00 between 8 and 2 units at every rail at tt 27 C and ss -40 C. At ff 85 C the six off units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.56 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.43 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
+     - The settling and start-up benches also record vddg at the lowest and the highest word, after a load step and after turn-on, and fail if its ringing does not decay.
+     - Step 5 builds the regulator with the load-step and turn-on events and the vddg record in the settling and start-up benches. The rule stands in the reasons of the pending rows notch:spec:settling and notch:spec:startup, because the locked list takes no new project rows.
+   * - R2.2
+     - high
+     - The rail decoupling cannot be the regulator's dominant pole within the area row. Every capacitor is MiM at about 2 fF/um2, and the area budget holds no decoupling. At tt 27 C one unit presents 2.71 mS at a 1.0 V rail (4.47 mS with the common mode held), so 8 units load the rail with 21.7 mS. Even 140 pF (70,000 um2) puts the rail pole at 24.6 MHz at full Gm, and a loop gain of 20 crosses unity near 490 MHz. A 1 MHz rail pole at full Gm needs about 3.4 nF, or 1.7 mm2. At ff 85 C and 0.9 V one unit presents 4.65 mS, which puts the pole at 42 MHz with 140 pF.
+     - The pass device's gate is the dominant pole, with unity gain well below the rail pole at the lowest word, and the decoupling MiM is counted in the area budget. The rail pole is lowest at the lowest word. At tt 27 C and 0.9 V, for example, two units load the rail with 2.58 mS, which puts it at 2.9 MHz with 140 pF.
+     - Step 5 builds the regulator and the sizer's area estimate, which must count the decoupling MiM. The rule stands in the reasons of the pending rows pumgy:sizer and notch:spec:area.
+
 Open points
 -----------
 
