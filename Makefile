@@ -31,6 +31,14 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout-check: layout
 	$(PYTHON) layout/check_layout.py build/gds/gm_unit.gds build/gds/gm_unit.layout.json
 
+# Device and inverter tables into tests/cases/tables, and their plots into build/plots
+.PHONY: tables plots
+tables:
+	bin/pumgy tables
+
+plots:
+	bin/pumgy plots
+
 # Refresh the committed netlists after a change of the design file
 views: netlists
 	cp $(NETLISTS) cells/

@@ -36,7 +36,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
      - Device tables with a VDS axis, the trip-point table swept over its rail from 0.6 to 1.2 V, and gm and go for the transistor cross-check taken from an ngspice operating point of the unit at each corner.
-     - Step 3 builds the tables and the check of one entry against a separate ngspice operating point, taken at a rail below 1.2 V (see `Open points`_). Step 5 builds the transistor cross-check.
+     - The device tables (tests/cases/tables, doc/tables.rst) have a VDS axis from 0.1 to 1.2 V, and the trip-point inverter table sweeps its rail from 0.6 to 1.2 V at every corner. tests/tables.test checks one entry at VDS 0.3 V (nfet_01v8_lvt and pfet_01v8_lvt, L 0.5 um, tt 27 C) against a separate ngspice operating point; the worst difference was 3.6e-6 against the 1 % allowed. Step 5 builds the transistor cross-check.
    * - DR6
      - medium
      - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
@@ -94,7 +94,6 @@ Open points
 The review asks for these checks, which the "Verification" section of "PUMGY architecture" does not list:
 
 - The full Rgyr expression against linear AC at Cg/Cn of 2.25 as well as at 0.25 and 1 (DR1).
-- The table entry checked against a separate operating point taken at a rail below 1.2 V, where the plan leaves the rail open (DR5).
 - A test of the tuning bench on the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C, swept to 1 GHz (DR6).
 - The sizer's area estimate against signoff's area figure (DR7).
 - One sample's conversion against a hand calculation from its simulated Gm2 imbalance (DR8).

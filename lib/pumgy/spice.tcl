@@ -105,7 +105,8 @@ proc ::pumgy::spice::Start {deck dir} {
 
     # stdout and stderr go to separate files, so that a message on stderr
     # cannot land in the middle of a printed number
-    set command {cd "$1" && exec ngspice -b "$2" > run.log 2> run.err}
+    # The shell stays until ngspice ends, so the pipe closes only then
+    set command {cd "$1" && ngspice -b "$2" > run.log 2> run.err}
     set settings [dict create SPICE_USERINIT_DIR $dir OMP_NUM_THREADS 1]
     set saved [dict create]
     dict for {name value} $settings {

@@ -10,6 +10,8 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make check` | the test command: rebuilds every netlist and layout from source, runs the tcltest suites, prints signoff/pending and runs `signoff run signoff/notch.toml` whole |
 | `make views` | copies the netlists just built over the committed ones in cells/ after a change of the design file |
 | `make layout-check` | runs the project's layout check (guard rings, end dummies, common centroids) on the built gm_unit |
+| `make tables` | writes the device and trip-point inverter tables to tests/cases/tables from the kit's models, one ngspice job per core |
+| `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID per length from the device tables into build/plots (needs gnuplot) |
 | `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
 
 `make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
@@ -20,7 +22,8 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 |---|---|
 | tclsh 8.6 and tcllib | the package, bin/pumgy and the tests |
 | Magic | the layout generators, run on the kit's sky130A.magicrc |
-| ngspice | the benches |
+| ngspice | the benches and the device tables |
+| gnuplot | the plots of the device tables |
 | netgen, KLayout | LVS and DRC, run by signoff |
 | KLayout's Python module (klayout) | the project's layout check, run with $PYTHON_EXE or python3 |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification's benches over corners and mismatch |
@@ -33,7 +36,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | Path | Contents |
 |---|---|
 | bin/pumgy | command front end |
-| lib/pumgy/ | Tcl package: design file reader and netlist writer |
+| lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners and device tables |
 | design/notch.tcl | the design file, the one source of sizes |
 | cells/ | generated SPICE netlists, the schematics for LVS |
 | layout/ | Magic Tcl layout generators and the KLayout layout check |
@@ -44,4 +47,4 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 
 ## Status
 
-The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The rest of the plan (tables, equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
+The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst). The rest of the plan (equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
