@@ -16,12 +16,12 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - Eq. (2) is exact only where Cgyr equals Cnotch. At 90 pF per half against 40 pF (ss -40 C, u = 5 mS) the loss is about 38 ohm (linear AC 36.8 to 38.3 ohm) where eq. (2) gives 20 ohm, and 10 pF at P raises it to about 46 ohm against the 25 ohm row.
      - The sizer uses the full expression 2 (Go1 + Go2 Cg/Cn) / (Gm1 Gm2) with the capacitance at P, keeps the largest per-half Cgyr at or below Cnotch and favours a long L for Gm2.
-     - Step 4 builds the check of the full expression against linear AC at Cg/Cn of 0.25, 1 and 2.25 (see `Open points`_). The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
+     - tests/equations.test checks the full expression against ngspice AC on the linear gyrator at Cg/Cn of 0.25 (3.354 against 3.352 ohm), 1 (eq. (2), 7.667 against 7.663 ohm) and 2.25 (14.854 against 14.846 ohm), and with 10 pF at P (4.792 against 4.791 ohm), each to 1 % (doc/equations.rst). At a point like the review's (Rgyr 20 ohm by eq. (2), 90 pF against 40 pF, 10 pF at P) the module gives 50.0 ohm and AC 50.3 ohm, above the review's estimate of about 46 ohm. The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
    * - DR2
      - high
      - The planned 1 % linear cross-check at the paper's worked point (Cg 10 pF, Cn 40 pF) could not pass. AC gives 3.35 ohm and eq. (2) 7.67 ohm, while eq. (2) without its factor 2 gives 3.83 ohm and comes closer.
      - Eq. (2) is checked against AC where Cg = Cn (7.65 against 7.67 ohm) and the full expression at the paper's point, both to 1 %. The 7.7 ohm worked value remains a test of eq. (2) alone.
-     - Step 4 builds the linear cross-check and the rgyr_factor_two fault, which must fail it.
+     - tests/equations.test checks eq. (2) against AC where Cg = Cn and the full expression at the paper's point, both to 1 %. The sign-off fault rgyr_factor_two drops the factor 2 from eq. (2), and the cross-check catches it.
    * - DR3
      - high
      - A regulator stuck at zero current leaves every unit off. vdiff then reads about 0 mV and the supply current about 0 mA, so both start-up checks pass. Turn-on from all-off restarts the regulator with vdd already up, which a ramp-only bench never tries.
@@ -93,7 +93,6 @@ Open points
 
 The review asks for these checks, which the "Verification" section of "PUMGY architecture" does not list:
 
-- The full Rgyr expression against linear AC at Cg/Cn of 2.25 as well as at 0.25 and 1 (DR1).
 - A test of the tuning bench on the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C, swept to 1 GHz (DR6).
 - The sizer's area estimate against signoff's area figure (DR7).
 - One sample's conversion against a hand calculation from its simulated Gm2 imbalance (DR8).

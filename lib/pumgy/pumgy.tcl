@@ -21,6 +21,7 @@ source [file join $::pumgy::lib design.tcl]
 source [file join $::pumgy::lib netlist.tcl]
 source [file join $::pumgy::lib spice.tcl]
 source [file join $::pumgy::lib corners.tcl]
+source [file join $::pumgy::lib equations.tcl]
 source [file join $::pumgy::lib tables.tcl]
 
 package provide pumgy 0.1

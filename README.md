@@ -13,6 +13,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make tables` | writes the device and trip-point inverter tables to tests/cases/tables from the kit's models, one ngspice job per core |
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID per length from the device tables into build/plots (needs gnuplot) |
 | `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
+| `bin/pumgy eq gyrator`, `bin/pumgy eq tia` | print the paper's equations for the gyrator and the TIA model as a table |
 
 `make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
 
@@ -36,7 +37,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | Path | Contents |
 |---|---|
 | bin/pumgy | command front end |
-| lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners and device tables |
+| lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners, device tables and equations |
 | design/notch.tcl | the design file, the one source of sizes |
 | cells/ | generated SPICE netlists, the schematics for LVS |
 | layout/ | Magic Tcl layout generators and the KLayout layout check |
@@ -47,4 +48,4 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 
 ## Status
 
-The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst). The rest of the plan (equations, sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
+The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
