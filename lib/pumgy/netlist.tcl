@@ -37,19 +37,8 @@ proc ::pumgy::netlist::write {design cell dir} {
     }
     set text [$cell $design]
 
-    # Write under a temporary name and rename, so a failed write leaves no
-    # empty or partial netlist behind.
     set path [file join $dir $cell.spice]
-    set temporary [file join $dir .$cell.spice.[pid]]
-    try {
-        file mkdir $dir
-        set channel [open $temporary w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } on error {message} {
-        catch {close $channel}
-        catch {file delete $temporary}
+    if {[catch {::pumgy::write_file $path $text} message]} {
         return -code error "netlist: $cell: $message"
     }
     return $path

@@ -17,6 +17,24 @@ proc ::pumgy::display {path} {
     return $path
 }
 
+# Writes text under a temporary name and renames it, so a failed write leaves
+# no empty or partial file behind
+proc ::pumgy::write_file {path text} {
+    set temporary [file join [file dirname $path] .[file tail $path].[pid]]
+    try {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } on error {message} {
+        catch {close $channel}
+        catch {file delete $temporary}
+        return -code error $message
+    }
+    return $path
+}
+
 source [file join $::pumgy::lib design.tcl]
 source [file join $::pumgy::lib netlist.tcl]
 source [file join $::pumgy::lib spice.tcl]

@@ -440,20 +440,9 @@ proc ::pumgy::tables::Text {kind corner rows} {
     return [join $lines \n]\n
 }
 
-# Written under a temporary name and renamed, so a failed write leaves no
-# partial table behind.
 proc ::pumgy::tables::Write {path text} {
     variable cache
-    set temporary [file join [file dirname $path] .[file tail $path].[pid]]
-    try {
-        file mkdir [file dirname $path]
-        set channel [open $temporary w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } on error {message} {
-        catch {close $channel}
-        catch {file delete $temporary}
+    if {[catch {::pumgy::write_file $path $text} message]} {
         return -code error "tables: [::pumgy::display $path]: $message"
     }
     dict unset cache [file normalize $path]
