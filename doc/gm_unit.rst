@@ -263,7 +263,7 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
 
 At the full rail gm spreads by 6.8 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. It shows how little gm is left at the cold slow corner once the rail drops. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C the extracted unit gives 7.92 mS where the schematic gives 8.51 mS (tests/unit_bench.test), and the drop grows from 24.0 mV to 34.3 mV. The drops at the regulated rail (up to 28 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have.
 
-Two cross-checks in tests/unit_bench.test hold the bench to separate simulations on the schematic at tt 27 C. Its gm (8.5134 mS) agrees with the slope of a DC sweep of the differential input (8.5136 mS) within 1 %, and its header and footer drops (18.26 mV and 5.71 mV) agree with each switch's on-resistance, from a simulation of that switch alone, times the bench's supply current (18.05 mV and 5.68 mV) within 3 %.
+tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C. Its gm (8.5134 mS) agrees with the slope of a DC sweep of the differential input (8.5136 mS) and with the gm of INV1 from an operating point (8.5357 mS, the model's intrinsic value, before the kit's series resistance) within 1 %. Its go (319.1 uS) agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values (320.0 uS), the conductance that outp sees with the inputs at AC ground. Its header and footer drops (18.26 mV and 5.71 mV) agree with each switch's on-resistance, from a simulation of that switch alone, times the bench's supply current (18.05 mV and 5.68 mV) within 3 %. Its trip point (582.96 mV) equals that of the unit with its outputs free and its inputs following them.
 
 Layout
 ------

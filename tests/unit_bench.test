@@ -146,6 +146,61 @@ print head_ohm foot_ohm
     simulate switches $deck {head_ohm foot_ohm}
 }
 
+
+# Small-signal parameters of the six inverters at the trip point, from an
+# operating point with all four signal ports held there, as in the bench
+proc inverters {trip} {
+    set deck [header "gm_unit inverters at the trip point"]
+    append deck ".include [file join $::root cells gm_unit.spice]\n" [string map [list @trip $trip] {
+xdut inp inn outp outn en enb vddg vss gm_unit
+vsupply vddg 0 {vdd}
+vground vss 0 0
+ven en 0 {vdd}
+venb enb 0 0
+vcm cm 0 @trip
+vip inp cm 0
+vin inn cm 0
+vop outp cm 0
+von outn cm 0
+.control
+set num_threads=1
+op
+}]
+    set names {}
+    foreach k {1 2 3 4 5 6} {
+        foreach parameter {gm gds} {
+            append deck "let ${parameter}$k = @m.xdut.xn$k.msky130_fd_pr__nfet_01v8_lvt\[$parameter\]"
+            append deck " + @m.xdut.xp$k.msky130_fd_pr__pfet_01v8_lvt\[$parameter\]\n"
+            append deck "print ${parameter}$k\n"
+            lappend names ${parameter}$k
+        }
+    }
+    append deck ".endc\n.end\n"
+    simulate inverters $deck $names
+}
+
+# The trip point found the other way: outputs free, inputs following them
+proc free_trip {} {
+    set deck [header "gm_unit with its inputs following its outputs"]
+    append deck ".include [file join $::root cells gm_unit.spice]\n" {
+xdut inp inn outp outn en enb vddg vss gm_unit
+vsupply vddg 0 {vdd}
+vground vss 0 0
+ven en 0 {vdd}
+venb enb 0 0
+bcm inp 0 v=(v(outp)+v(outn))/2
+vtie inn inp 0
+.control
+set num_threads=1
+op
+let trip_mv = v(inp)*1e3
+print trip_mv
+.endc
+.end
+}
+    dict get [simulate free_trip $deck trip_mv] trip_mv
+}
+
 # the bench
 test unit-1.1 {the bench prints every figure at both rails} -body {
     dict keys [bench]
@@ -176,6 +231,27 @@ test unit-2.3 {drop_foot_mv matches the footer's resistance times idd_ua to 3 %}
 
 test unit-2.4 {drop_mv is the sum of the two drops} -body {
     compare [figure drop_mv] [expr {[figure drop_head_mv] + [figure drop_foot_mv]}] 1e-6
+} -result within
+
+# With the inputs at AC ground and the outputs driven differentially, outp
+# sees the output conductance of INV2 and INV5, the diode INV3 (gm3 + gds3)
+# and the cross-coupled INV5's gm driven from outn, so by hand
+#   go = gds2 + gds3 + gds5 + gm3 - gm5,
+# and gm is that of one input inverter. Both come from the operating point.
+test unit-2.5 {go_us matches the hand sum of the inverters' conductances to 1 %} -body {
+    set p [inverters [expr {[figure vcm_mv] / 1e3}]]
+    dict with p {}
+    compare [figure go_us] [expr {($gds2 + $gds3 + $gds5 + $gm3 - $gm5) * 1e6}] 0.01
+} -result within
+
+test unit-2.6 {gm_ms matches the input inverter's gm from the operating point to 1 %} -body {
+    set p [inverters [expr {[figure vcm_mv] / 1e3}]]
+    compare [figure gm_ms] [expr {[dict get $p gm1] * 1e3}] 0.01
+} -result within
+
+# The bench interpolates between 0.25 mV steps, so 0.1 % of 580 mV is ample.
+test unit-2.7 {vcm_mv matches the trip point of the free-running outputs to 0.1 %} -body {
+    compare [figure vcm_mv] [free_trip] 0.001
 } -result within
 
 # comparison limits
