@@ -98,6 +98,8 @@ proc gm_unit::switch_column {footer header right} {
     return $column
 }
 
+# The kit's generator gives each finger its gate length plus one shared
+# contact region of 0.29 um, with one more region at the end
 proc gm_unit::diff_width {segment} {
     expr {[dict get $segment nf] * ([dict get $segment l] + 0.29) + 0.29}
 }
