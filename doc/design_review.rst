@@ -61,7 +61,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.
      - Both statistical rows share one bench, transients are short, word sweeps loop inside one ngspice run, and the spread fault is release-only.
-     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
+     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. With the unit bench at seven corners, the layout check and its faults, the tables and the equations it took 78 s on 8 cores and 137 s held to two cores (`taskset -c 0,1 bash .ci/run`), 80 s of which was the unit bench. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
 
 Second review: the rail regulator
 ---------------------------------
