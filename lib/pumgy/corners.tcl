@@ -9,12 +9,10 @@ namespace eval ::pumgy::corners {
 proc ::pumgy::corners::read {path} {
     variable keys
     set shown [::pumgy::display $path]
-    if {![file isfile $path]} {
-        return -code error "corners: $shown: no such file"
+    if {[catch {::pumgy::read_file $path} text]} {
+        return -code error "corners: $text"
     }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split $text \n]
 
     set corners {}
     set current {}

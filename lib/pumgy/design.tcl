@@ -32,14 +32,9 @@ proc ::pumgy::design::read {path} {
     variable usage
     variable loaded
     set name [::pumgy::display $path]
-    if {![file isfile $path]} {
-        return -code error "design: $name: no such file"
+    if {[catch {::pumgy::read_file $path} text]} {
+        return -code error "design: $text"
     }
-    if {[catch {open $path r} channel]} {
-        return -code error "design: $name: $channel"
-    }
-    set text [::read $channel]
-    close $channel
 
     # The child knows only the four design commands.
     set child [interp create -safe]

@@ -409,18 +409,14 @@ proc ::pumgy::equations::Sweep {template dir values columns {names {}}} {
     set deck [file join $dir deck.sp]
     set data [file join $dir impedance.dat]
     file delete $data
-    set channel [open $deck w]
-    puts -nonewline $channel [::pumgy::spice::fill $template $values]
-    close $channel
+    ::pumgy::write_file $deck [::pumgy::spice::fill $template $values]
 
     set printed [::pumgy::spice::run $deck $dir [list points {*}$names]]
     set shown [::pumgy::display $data]
     if {![file isfile $data]} {
         return -code error "equations: $shown: ngspice wrote no data"
     }
-    set channel [open $data]
-    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
-    close $channel
+    set lines [lsearch -all -inline -not -regexp [split [::pumgy::read_file $data] \n] {^\s*$}]
 
     set heading [list frequency {*}$columns]
     if {[lindex $lines 0] ne "" && [regexp -all -inline {\S+} [lindex $lines 0]] ne $heading} {

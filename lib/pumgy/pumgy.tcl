@@ -1,5 +1,6 @@
 # PUMGY package, sizing and generation of the gyrator notch
 package require Tcl 8.6
+package require fileutil
 
 namespace eval ::pumgy {
     variable lib [file dirname [file normalize [info script]]]
@@ -33,6 +34,18 @@ proc ::pumgy::write_file {path text} {
         return -code error $message
     }
     return $path
+}
+
+# Reads a whole text file; a missing or unreadable file fails with its
+# project-relative name
+proc ::pumgy::read_file {path} {
+    if {![file isfile $path]} {
+        return -code error "[display $path]: no such file"
+    }
+    if {[catch {fileutil::cat $path} text]} {
+        return -code error "[display $path]: $text"
+    }
+    return $text
 }
 
 source [file join $::pumgy::lib design.tcl]

@@ -296,8 +296,5 @@ proc ::pumgy::spice::Slurp {path} {
     if {![file exists $path]} {
         return ""
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::pumgy::read_file $path
 }
