@@ -101,12 +101,14 @@ Regenerating
 
     bin/pumgy tables -corner tt_27 ss_m40 -device nfet_01v8_lvt -length 0.7 -jobs 2 -out build/some_tables
 
-``-device`` takes nfet_01v8_lvt, pfet_01v8_lvt or inverter. The decks, logs and ngspice data files are kept in build/tables, one folder per run. Every run is checked before any table is written, and a missing, short or garbled data file fails the whole command. The full set took 3.2 s with -jobs 8 on an eight-core machine, 8.3 s with -jobs 2 and 15.6 s with one job (`time bin/pumgy tables -jobs N -out DIR`). A rerun gives exactly the same text, and so does a run with fewer lengths or corners for the rows it holds. The tests regenerate nfet_01v8_lvt and the inverter at L 0.7 um and tt_27 and compare their rows with the committed ones.
+``-device`` takes nfet_01v8_lvt, pfet_01v8_lvt or inverter. The decks, logs and ngspice data files are kept in build/tables, one folder per run. Every run is checked before any table is written, and a missing, short or garbled data file fails the whole command. The full set took 3.2 s with -jobs 8 on an eight-core machine, 8.3 s with -jobs 2 and 15.6 s with one job (`time bin/pumgy tables -jobs N -out DIR`). A rerun gives exactly the same text, and so does a run with fewer lengths or corners for the rows it holds. The tests regenerate the whole set with four jobs into a temporary folder and compare every file byte for byte with tests/cases/tables.
 
 Lookup
 ------
 
 ``pumgy::tables::lookup TABLE FIGURE -l L -vds VDS (-vgs V | -gmid X)`` returns one figure of a device table. TABLE is a table name such as nfet_01v8_lvt_tt_27, which is read from tests/cases/tables, or the path of a .tsv file. FIGURE is one of vgs, id/w, gm/id, gm/gds, ft and vth, and for the pMOS the voltages are magnitudes. A table is read once and kept for the rest of the process. The rows may come in any order.
+
+Every curve of a device table, one length at one drain voltage, must hold the same gate voltages, just as every length must hold the same drain voltages. A table in which one curve lacks a row that the others have is refused when it is read, with a message that names the length, the drain voltage and the missing gate voltages. Without this rule a deleted row would go unnoticed, and the lookup would interpolate across the gap.
 
 The value is linear between the two table lengths and the two drain voltages that bracket the point, and along each of these four curves between the two bracketing table points. Given -vgs, the curve is followed in VGS. Given -gmid, it is followed in gm/ID, which falls as VGS rises. Only the falling branch is used, from the curve's highest gm/ID up to the last point that still falls, so each gm/ID has exactly one VGS. In every table of the kit this branch is the whole sweep. In weak inversion gm/ID hardly changes over many decades of current, so a gm/ID near the plateau pins the current poorly, and a sizer working there should look up by VGS. A gm/ID above the plateau is refused.
 
@@ -213,4 +215,8 @@ At L 0.35 um the pMOS reaches a gm/gds of only about 8 to 9 at this drain voltag
 Checks
 ------
 
-tests/tables.test checks one entry of each device table at tt_27, L 0.5 um, VDS 0.3 V and VGS 0.6 V against a separate ngspice operating point of the same device, biased by its own sources (the pMOS from a 1.2 V rail). ID/W, gm/ID, gm/gds, fT and Vth must agree to 1 %. They agree to within 4e-6, the rounding of the printed values. The other tests cover exact table points, interpolation in both row orders and along both gm/ID and VGS, a hand-made linear table on which interpolation must be exact, the refusals at the table's edges, a missing or garbled table or data file, the device name nokit, and the regeneration described above.
+tests/tables.test checks one entry of each device table at tt_27, L 0.5 um, VDS 0.3 V and VGS 0.6 V against a separate ngspice operating point of the same device, biased by its own sources (the pMOS from a 1.2 V rail). ID/W, gm/ID, gm/gds, fT and Vth must agree to 1 %. They agree to within 4e-6, the rounding of the printed values.
+
+The inverter table is checked the same way at one entry, tt_27, L 0.7 um and a rail of 0.9 V. The separate deck holds the same inverter (nfet_01v8_lvt W 10 um and pfet_01v8_lvt W 20 um, one finger each) with its input tied to its output and left free, so the operating point settles on the trip point by itself, without the table's sweep and held source. Vtrip, IDD, gm and gds (the last two summed over both devices) must agree to 0.01 %. We tried doubling gm in the generator. On tables regenerated with that change this check failed, and on the committed tables the byte-for-byte regeneration failed. The limit of 0.1 % on the output current left at the trip point is tested just inside and just outside, with either sign, on made-up run values.
+
+The other tests cover exact table points, interpolation in both row orders and along both gm/ID and VGS, a hand-made linear table on which interpolation must be exact, the refusals at the table's edges, a missing or garbled table, data file or run value, a curve without one or two of its gate voltages in a hand-made table and in a copy of a committed one, the device name nokit, and the regeneration described above.

@@ -11,20 +11,18 @@ set committed [file join $tests cases tables]
 set corners [pumgy::corners::read [file join $root signoff notch.limits.toml]]
 
 proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    pumgy::read_file $path
+}
+
+# read_file translates line ends, so a byte comparison reads the file raw
+proc bytes {path} {
+    fileutil::cat -translation binary $path
 }
 
 # writes lines into a fresh folder of their own and returns the file's path
 proc table_file {folder name lines} {
     removeDirectory $folder
-    set path [file join [makeDirectory $folder] $name]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    pumgy::write_file [file join [makeDirectory $folder] $name] [join $lines \n]\n
 }
 
 # the lines of a committed table: comments, column header, rows
@@ -106,11 +104,8 @@ print n_id n_gm n_gds n_cgg n_vth p_id p_gm p_gds p_cgg p_vth
 
 test tables-1.1 {a table entry at VDS 0.3 V matches a separate operating point to 1 %} -body {
     set dir [makeDirectory operating_point]
-    set deck [file join $dir operating_point.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [pumgy::spice::fill $operating_point \
-        [list MODELS [pumgy::spice::models [pumgy::corners::find $corners tt_27]]]]
-    close $channel
+    set deck [pumgy::write_file [file join $dir operating_point.sp] [pumgy::spice::fill $operating_point \
+        [list MODELS [pumgy::spice::models [pumgy::corners::find $corners tt_27]]]]]
     set op [pumgy::spice::run $deck [file join $dir run] \
         {n_id n_gm n_gds n_cgg n_vth p_id p_gm p_gds p_cgg p_vth}]
 
@@ -128,6 +123,43 @@ test tables-1.1 {a table entry at VDS 0.3 V matches a separate operating point t
             if {$difference > 0.01} {
                 lappend off "$device $figure table $table op $value"
             }
+        }
+    }
+    set off
+} -result {}
+
+# The input is tied to the output and left free, so the op settles on the
+# trip point by itself, with no sweep and no source holding the node.
+set trip_point {* inverter of nfet_01v8_lvt W 10 um and pfet_01v8_lvt W 20 um, L 0.7 um, on a 0.9 V rail, input tied to output
+{{MODELS}}
+vdd rail 0 0.9
+xn n n 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.7 nf=1
+xp n n rail rail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 nf=1
+.control
+set numdgt=9
+op
+let vtrip = v(n)
+let idd = -i(vdd)
+let gm = @m.xn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gds = @m.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xp.msky130_fd_pr__pfet_01v8_lvt[gds]
+print vtrip idd gm gds
+.endc
+.end
+}
+
+test tables-1.2 {the inverter entry at tt_27, L 0.7 um and 0.9 V matches a free trip point to 0.01 %} -body {
+    set dir [makeDirectory trip_point]
+    set deck [pumgy::write_file [file join $dir trip_point.sp] [pumgy::spice::fill $trip_point \
+        [list MODELS [pumgy::spice::models [pumgy::corners::find $corners tt_27]]]]]
+    set op [pumgy::spice::run $deck [file join $dir run] {vtrip idd gm gds}]
+
+    # table units: V, uA, mS, uS
+    set off {}
+    foreach figure {vtrip idd gm gds} scale {1 1e6 1e3 1e6} {
+        set value [expr {[dict get $op $figure] * $scale}]
+        set table [pumgy::tables::lookup_inverter inverter_tt_27 $figure -l 0.7 -rail 0.9]
+        if {abs($table / $value - 1) > 1e-4} {
+            lappend off "$figure table $table op $value"
         }
     }
     set off
@@ -271,6 +303,46 @@ test tables-5.3 {a device table is not an inverter table and the other way round
         [catch {pumgy::tables::lookup inverter_tt_27 gm/id -l 0.7 -vds 0.3 -vgs 0.6} second] $second
 } -result {1 {tables: tests/cases/tables/nfet_01v8_lvt_tt_27.tsv is a device table, see lookup} 1 {tables: tests/cases/tables/inverter_tt_27.tsv is an inverter table, see lookup_inverter}}
 
+# Made-up run values for one inverter at every rail, with the given output
+# current left at 0.9 V and none at the others
+proc inverter_values {left} {
+    set values [dict create]
+    set step 0
+    foreach rail $pumgy::tables::rails {
+        incr step
+        dict set values vtrip_1_$step 0.45
+        dict set values idd_1_$step 2e-6
+        dict set values gm_1_$step 1e-4
+        dict set values gds_1_$step 2e-6
+        dict set values left_1_$step [expr {$rail == 0.9 ? $left : 0}]
+    }
+    return $values
+}
+
+proc inverter_rows {values} {
+    pumgy::tables::InverterRows [pumgy::corners::find $::corners tt_27] 0.7 $values
+}
+
+test tables-5.4 {an output current just under 0.1 % of the supply current passes, of either sign} -body {
+    lmap left {1.998e-9 -1.998e-9} {
+        lindex [inverter_rows [inverter_values $left]] 6
+    }
+} -result {{0.7 0.9 0.45 2 0.1 2 50} {0.7 0.9 0.45 2 0.1 2 50}}
+
+test tables-5.5 {an output current just over 0.1 % of the supply current fails} -body {
+    inverter_rows [inverter_values 2.002e-9]
+} -returnCodes error -result {tables: inverter at tt_27 L 0.7 um VDD 0.9 V: output current 2.002e-9 A at the trip point, over 0.1 % of the supply current 2e-6 A}
+
+test tables-5.6 {a negative output current just over 0.1 % of the supply current fails} -body {
+    inverter_rows [inverter_values -2.002e-9]
+} -returnCodes error -result {tables: inverter at tt_27 L 0.7 um VDD 0.9 V: output current -2.002e-9 A at the trip point, over 0.1 % of the supply current 2e-6 A}
+
+test tables-5.7 {a missing or garbled run value fails} -body {
+    set values [inverter_values 0]
+    list [catch {inverter_rows [dict remove $values gm_1_7]} first] $first \
+        [catch {inverter_rows [dict replace $values gds_1_7 2e-6x]} second] $second
+} -result {1 {tables: inverter at tt_27 L 0.7 um VDD 0.9 V: the run gave no value gm_1_7} 1 {tables: inverter at tt_27 L 0.7 um VDD 0.9 V: gds_1_7 "2e-6x" is not a number}}
+
 # missing and garbled tables
 
 test tables-6.1 {a missing table fails} -body {
@@ -321,6 +393,21 @@ test tables-6.9 {an unknown corner and a short length fail} -body {
         [catch {pumgy::tables::generate -lengths 0.3} second] $second
 } -result {1 {corners: no corner named nokit, expected one of: tt_27 tt_m40 tt_85 ss_m40 ss_85 ff_m40 ff_85} 1 {tables: length 0.3 um is under the project's minimum of 0.35 um}}
 
+test tables-6.10 {a curve of a hand-made table without one or two of its gate voltages fails} -body {
+    set lines [split [string trimright [slurp [linear_table gates_source forward]] \n] \n]
+    list [catch {pumgy::tables::lookup [table_file first_gate nfet_01v8_lvt_tt_27.tsv [lreplace $lines 3 3]] \
+            ft -l 0.5 -vds 0.2 -vgs 0.5} first] $first \
+        [catch {pumgy::tables::lookup [table_file two_gates nfet_01v8_lvt_tt_27.tsv [lreplace $lines 10 11]] \
+            ft -l 0.5 -vds 0.2 -vgs 0.5} second] $second
+} -match glob -result {1 {tables: *first_gate/nfet_01v8_lvt_tt_27.tsv: L 0.5 um VDS 0.2 has no row at VGS 0, unlike the other curves} 1 {tables: *two_gates/nfet_01v8_lvt_tt_27.tsv: L 1 um VDS 0.2 has no row at VGS 0.5, 1, unlike the other curves}}
+
+test tables-6.11 {a committed table without one row fails} -body {
+    lassign [parts [file join $committed pfet_01v8_lvt_tt_27.tsv]] comments header rows
+    set at [lsearch -exact $rows [join [row pfet_01v8_lvt_tt_27 0.7 0.3 0.6] \t]]
+    set path [table_file row_missing pfet_01v8_lvt_tt_27.tsv [concat $comments [list $header] [lreplace $rows $at $at]]]
+    list [expr {$at >= 0}] [catch {pumgy::tables::lookup $path ft -l 0.7 -vds 0.3 -vgs 0.6} message] $message
+} -match glob -result {1 1 {tables: *row_missing/pfet_01v8_lvt_tt_27.tsv: L 0.7 um VSD 0.3 has no row at VSG 0.6, unlike the other curves}}
+
 # ngspice data files
 
 set names {@m.x1.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.msky130_fd_pr__nfet_01v8_lvt[gm]}
@@ -349,19 +436,25 @@ test tables-7.5 {a data file of other vectors fails} -body {
 
 # regeneration against the committed tables
 
-test tables-8.1 {nfet_01v8_lvt and the inverter at L 0.7 um and tt_27 regenerate the committed rows} -body {
+test tables-8.1 {every table of every corner regenerates byte for byte} -body {
     set out [makeDirectory regenerated]
-    set paths [pumgy::tables::generate -corners tt_27 -kinds {nfet_01v8_lvt inverter} -lengths 0.7 -jobs 2 \
-        -out $out -work [file join $out run]]
-    set same {}
-    foreach path $paths {
-        lassign [parts $path] comments header rows
-        lassign [parts [file join $committed [file tail $path]]] kept_comments kept_header kept_rows
-        lappend same [file tail $path] [llength $rows] [expr {$comments eq $kept_comments && $header eq $kept_header
-            && $rows eq [lsearch -all -inline $kept_rows "0.7\t*"]}]
+    set made [file join $out tables]
+    pumgy::tables::generate -jobs 4 -out $made -work [file join $out run]
+
+    set kept [lmap path [glob -directory $committed *.tsv] {file tail $path}]
+    set new [lmap path [glob -nocomplain -directory $made *.tsv] {file tail $path}]
+    set off {}
+    foreach name [lsort -unique [concat $kept $new]] {
+        if {$name ni $new} {
+            lappend off "$name not regenerated"
+        } elseif {$name ni $kept} {
+            lappend off "$name not committed"
+        } elseif {[bytes [file join $made $name]] ne [bytes [file join $committed $name]]} {
+            lappend off "$name differs"
+        }
     }
-    set same
-} -result {nfet_01v8_lvt_tt_27.tsv 175 1 inverter_tt_27.tsv 13 1}
+    list [llength $kept] $off
+} -result {21 {}}
 
 test tables-8.2 {every committed table is complete and names its generator} -body {
     set found {}

@@ -119,9 +119,7 @@ proc ::pumgy::tables::generate {args} {
                 set text [DeviceDeck $kind $corner $chosen]
                 set names {}
             }
-            set channel [open $deck w]
-            puts -nonewline $channel $text
-            close $channel
+            ::pumgy::write_file $deck $text
             lappend runs [list $deck $dir $names]
             lappend jobs [list $kind $corner $dir]
         }
@@ -285,9 +283,7 @@ proc ::pumgy::tables::ReadData {path names scale} {
     if {![file isfile $path]} {
         return -code error "tables: $shown: ngspice wrote no data file"
     }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [::pumgy::read_file $path] \n] \n]
 
     set header [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
     if {$header ne [lrange $names 0 end]} {
@@ -391,10 +387,17 @@ proc ::pumgy::tables::InverterRows {corner lengths values} {
         set step 0
         foreach rail $rails {
             incr step
-            foreach figure {vtrip idd gm gds left} {
-                set $figure [dict get $values ${figure}_${index}_$step]
-            }
             set point "tables: inverter at [dict get $corner name] L $length um VDD $rail V"
+            foreach figure {vtrip idd gm gds left} {
+                set name ${figure}_${index}_$step
+                if {![dict exists $values $name]} {
+                    return -code error "$point: the run gave no value $name"
+                }
+                set $figure [dict get $values $name]
+                if {![regexp $::pumgy::spice::number [set $figure]]} {
+                    return -code error "$point: $name \"[set $figure]\" is not a number"
+                }
+            }
             if {$idd <= 0 || $gm <= 0 || $gds <= 0} {
                 return -code error "$point: supply current $idd A, gm $gm S and gds $gds S must be positive"
             }
@@ -479,9 +482,7 @@ proc ::pumgy::tables::Load {table} {
     if {![file isfile $path]} {
         return -code error "tables: $shown: no such table"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::pumgy::read_file $path] \n]
 
     set expected [dict get $columns $kind]
     set header {}
@@ -550,8 +551,21 @@ proc ::pumgy::tables::Load {table} {
         }
     }
     if {$kind ne "inverter"} {
+        # every curve on the gate voltages of all the others
+        set gates {}
         dict for {length byaxis} $curves {
             dict for {second points} $byaxis {
+                lappend gates {*}[lmap point $points {lindex $point 2}]
+            }
+        }
+        set gates [lsort -real -unique $gates]
+        dict for {length byaxis} $curves {
+            dict for {second points} $byaxis {
+                set have [lmap point $points {lindex $point 2}]
+                set missing [lmap gate $gates {expr {$gate in $have ? [continue] : [Show $gate]}}]
+                if {[llength $missing] > 0} {
+                    return -code error "tables: $shown: L [Show $length] um $second_name [Show $second] has no row at $third_name [join $missing {, }], unlike the other curves"
+                }
                 if {[llength $points] < 2} {
                     return -code error "tables: $shown: L [Show $length] um $second_name [Show $second] has fewer than two rows"
                 }
