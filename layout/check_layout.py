@@ -90,6 +90,8 @@ def read_description(path):
         if pair[0] == pair[1]:
             raise Unusable(f"description: pair {number} names {pair[0]} twice")
         pairs.append(pair)
+    if not pairs:
+        raise Unusable("description: 'pairs' is empty, so no centroid would be checked")
 
     rings = []
     for number, ring in enumerate(require(text, "rings", list, "the description"), 1):
@@ -105,6 +107,15 @@ def read_description(path):
             if device not in dummy_of:
                 raise Unusable(f"description: ring {number} names {device}, which no row holds")
         rings.append({"tap": tap, "devices": devices})
+    if not rings:
+        raise Unusable("description: 'rings' is empty, so no guard ring would be checked")
+
+    # Every row device, dummies included, must sit in some ring
+    ringed = {device for ring in rings for device in ring["devices"]}
+    for row in rows:
+        for segment in row["segments"]:
+            if segment["device"] not in ringed:
+                raise Unusable(f"description: {segment['device']} of row {row['name']} is in no ring's device list")
 
     cell = text.get("cell")
     if cell is not None and not isinstance(cell, str):

@@ -98,10 +98,20 @@ proc gm_unit::switch_column {footer header right} {
     return $column
 }
 
-# The kit's generator gives each finger its gate length plus one shared
-# contact region of 0.29 um, with one more region at the end
+# Diffusion contact between two gates, a contact with diff_surround on each side
+proc gm_unit::contact_region {} {
+    expr {[rule contact_size] + 2 * [rule diff_surround]}
+}
+
+proc gm_unit::finger_pitch {segment} {
+    expr {[dict get $segment l] + 2 * [rule gate_to_diffcont]}
+}
+
+# The kit's generator (sky130::mos_draw) steps its fingers by one pitch and
+# closes the row with one more contact region. This holds only while the width
+# is at least one contact region, which the design's 0.42 um minimum keeps.
 proc gm_unit::diff_width {segment} {
-    expr {[dict get $segment nf] * ([dict get $segment l] + 0.29) + 0.29}
+    expr {[dict get $segment nf] * [finger_pitch $segment] + [contact_region]}
 }
 
 # Bus centres and widths in the band of a row; the rails carry the unit current and
@@ -139,6 +149,7 @@ proc gm_unit::draw {design gds} {
     variable ports
     set t $::pumgy::draw::tap_half
     set rm $::pumgy::draw::ring_metal_half
+    set region [contact_region]
 
     set columns [columns $design]
     set nmodel [pumgy::design::model $design n]
@@ -209,7 +220,7 @@ proc gm_unit::draw {design gds} {
     set ring_n_bottom $t
     set n_low [expr {$ring_n_bottom + $t + $clear}]
     set n_top [expr {$n_low + $hn}]
-    set n_gate [expr {$n_top + 0.275}]
+    set n_gate [expr {$n_top + [rule gate_to_polycont]}]
     set ring_n_top [expr {$n_gate + 0.165 + $clear + $t}]
     set chan_low [expr {$ring_n_top + $t + $clear}]
     set chan {}
@@ -222,6 +233,7 @@ proc gm_unit::draw {design gds} {
     set nwell_low [expr {$chan_low + ($k - 1) * $chan_pitch + $chan_width + $clear}]
     set ring_p_bottom [expr {$nwell_low + 0.18 + $t}]
     set p_gate [expr {$ring_p_bottom + $t + $clear + 0.165}]
+    # The pfet generator sets its own gate_to_polycont of 0.32 um, which the ruleset does not hold
     set p_low [expr {$p_gate + 0.32}]
     set p_top [expr {$p_low + $hp}]
     set ring_p_top [expr {$p_top + $clear + $t}]
@@ -262,12 +274,12 @@ proc gm_unit::draw {design gds} {
                 [lmap v [list [expr {$dx1 + $ox}] [expr {$dy1 + $oy}] [expr {$dx2 + $ox}] [expr {$dy2 + $oy}]] {on_grid $v}]]
             set gate_y [expr {[dict get $dev gate_y] + $oy}]
             set left [expr {$dx1 + $ox}]
-            set l [dict get $seg l]
+            set pitch [finger_pitch $seg]
             set nf [dict get $seg nf]
 
             # Strips reach across the whole bus band
             for {set j 0} {$j <= $nf} {incr j} {
-                set sx [expr {$left + 0.145 + $j * ($l + 0.29)}]
+                set sx [expr {$left + $region / 2.0 + $j * $pitch}]
                 if {$side eq "n"} {
                     rect m1 [expr {$sx - 0.115}] $n_low [expr {$sx + 0.115}] [expr {$n_top - 0.01}]
                 } else {
@@ -279,8 +291,8 @@ proc gm_unit::draw {design gds} {
             }
 
             # Gate bar over the poly contacts
-            set gx1 [expr {$left + 0.29}]
-            set gx2 [expr {$left + [diff_width $seg] - 0.29}]
+            set gx1 [expr {$left + $region}]
+            set gx2 [expr {$left + [diff_width $seg] - $region}]
             rect m1 $gx1 [expr {$gate_y - 0.115}] $gx2 [expr {$gate_y + 0.115}]
             if {[dict get $column kind] eq "dummy"} {
                 if {$side eq "n"} {

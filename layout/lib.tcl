@@ -4,7 +4,18 @@ namespace eval pumgy::draw {
     variable grid 0.005
     variable tap_half 0.25
     variable ring_metal_half 0.165
-    namespace export on_grid box_um rect device place via1 via2 ring port_label
+    namespace export rule on_grid box_um rect device place via1 via2 ring port_label
+}
+
+# Rule value from the ruleset of the kit's device generator (sky130A.tcl, loaded by the magicrc)
+proc pumgy::draw::rule {name} {
+    if {![info exists ::sky130::ruleset]} {
+        error "the kit's sky130::ruleset is not loaded, start Magic with the sky130A magicrc"
+    }
+    if {![dict exists $::sky130::ruleset $name]} {
+        error "the kit's sky130::ruleset has no rule $name"
+    }
+    dict get $::sky130::ruleset $name
 }
 
 # Coordinates are in um, snapped to the manufacturing grid
@@ -101,11 +112,12 @@ proc pumgy::draw::ring {kind x1 y1 x2 y2} {
         rect $layer [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
         rect $layer [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
     }
-    foreach layer [list $cont mcon] {
-        rect $layer [expr {$x1 + $inset}] [expr {$y1 - 0.085}] [expr {$x2 - $inset}] [expr {$y1 + 0.085}]
-        rect $layer [expr {$x1 + $inset}] [expr {$y2 - 0.085}] [expr {$x2 - $inset}] [expr {$y2 + 0.085}]
-        rect $layer [expr {$x1 - 0.085}] [expr {$y1 + $inset}] [expr {$x1 + 0.085}] [expr {$y2 - $inset}]
-        rect $layer [expr {$x2 - 0.085}] [expr {$y1 + $inset}] [expr {$x2 + 0.085}] [expr {$y2 - $inset}]
+    foreach layer [list $cont mcon] size [list [rule contact_size] [rule via_size]] {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y1 - $half}] [expr {$x2 - $inset}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y2 - $half}] [expr {$x2 - $inset}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 + $inset}] [expr {$x1 + $half}] [expr {$y2 - $inset}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 + $inset}] [expr {$x2 + $half}] [expr {$y2 - $inset}]
     }
 }
 

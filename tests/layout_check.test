@@ -59,6 +59,14 @@ proc mutate {name mode args} {
     return $folder
 }
 
+# One more change to a faulty copy, written over it
+proc mutate_again {folder mode args} {
+    set gds [file join $folder gm_unit.gds]
+    set description [file join $folder gm_unit.layout.json]
+    exec $::python $::mutator $mode $gds $description $folder {*}$args 2>@1
+    return $folder
+}
+
 # Exit status and output of one run
 proc run_with {command} {
     set status 0
@@ -139,6 +147,18 @@ test layout_check-2.4 {the klayout -b -r run fails on an open ring as well} -bod
         -rd description=[file join $folder gm_unit.layout.json]]] 0
 } -result 1
 
+test layout_check-2.5 {the p-tap ring deleted} -body {
+    verdict [check_folder [mutate no_ptap_ring drop-ring ptap]]
+} -match glob -result {1 {{gm_unit: guard ring: no closed ptap ring around dummy1.n, * (no ptap surrounds them)}} {layout check: 1 finding}}
+
+# An empty description used to pass this layout as clean
+test layout_check-2.6 {the p-tap ring deleted and the description emptied of rings and pairs} -body {
+    set folder [mutate no_ptap_ring_empty drop-ring ptap]
+    mutate_again $folder empty-key rings
+    mutate_again $folder empty-key pairs
+    check_folder $folder
+} -result {2 {layout check: description: 'pairs' is empty, so no centroid would be checked}}
+
 # dummies
 test layout_check-3.1 {the first dummy of the nMOS row without its gates} -body {
     set row [lindex [dict get [description] rows] 0]
@@ -213,6 +233,34 @@ test layout_check-5.7 {file that isn't a GDS} -body {
     set path [makeFile "not a stream" garbled.gds [scratch]]
     lindex [check $path [built_description]] 0
 } -result 2
+
+test layout_check-5.8 {description with no rings} -body {
+    check_folder [mutate empty_rings empty-key rings]
+} -result {2 {layout check: description: 'rings' is empty, so no guard ring would be checked}}
+
+test layout_check-5.9 {description with no pairs} -body {
+    check_folder [mutate empty_pairs empty-key pairs]
+} -result {2 {layout check: description: 'pairs' is empty, so no centroid would be checked}}
+
+test layout_check-5.10 {one pair is enough} -body {
+    check_folder [mutate one_pair keep-first pairs 1]
+} -result {0 {layout check: clean}}
+
+test layout_check-5.11 {description without rings} -body {
+    check_folder [mutate no_rings drop-key rings]
+} -result {2 {layout check: description: the description has no 'rings'}}
+
+test layout_check-5.12 {the first dummy of the nMOS row in no ring} -body {
+    set row [lindex [dict get [description] rows] 0]
+    set device [dict get [lindex [dict get $row segments] 0] device]
+    set result [check_folder [mutate unringed_dummy drop-ring-device $device]]
+    expr {$result eq [list 2 "layout check: description: $device of row [dict get $row name] is in no ring's device list"] \
+        ? "refused" : $result}
+} -result {refused}
+
+test layout_check-5.13 {a pMOS device in no ring} -body {
+    check_folder [mutate unringed_device drop-ring-device inv2.p]
+} -result {2 {layout check: description: inv2.p of row pmos is in no ring's device list}}
 
 # The copies hold GDS, which must not stay behind in a source folder
 file delete -force [file join [temporaryDirectory] layout_check]

@@ -9,6 +9,7 @@ import klayout.db as db
 USAGE = """usage: mutate_layout.py MODE GDS DESCRIPTION OUT_DIR [ARGUMENT ...]
 
   open-ring TAP              cut a piece out of the left side of the TAP ring
+  drop-ring TAP              delete the tap of the TAP ring
   swap-implant TAP           swap the implant over the TAP ring
   drop-gates DEVICE          delete the gate poly of every segment of DEVICE
   shift DEVICE SEGMENT DX    move poly and diff of one segment of DEVICE by DX um in x
@@ -16,6 +17,9 @@ USAGE = """usage: mutate_layout.py MODE GDS DESCRIPTION OUT_DIR [ARGUMENT ...]
   reverse-pairs              list every pair the other way round
   add-pair FIRST SECOND      list one more pair
   drop-key KEY               leave KEY out of the description
+  empty-key KEY              make the list KEY of the description empty
+  keep-first KEY COUNT       keep only the first COUNT entries of the list KEY
+  drop-ring-device DEVICE    take DEVICE out of the device list of every ring
 
 The changed files are written to OUT_DIR under their own names, a GDS flattened."""
 
@@ -87,6 +91,10 @@ def main(argv):
         gap = db.Region(db.Box(outer.left, middle - half, inner.left, middle + half))
         gds.replace(TAP, gds.region(TAP) - gap)
 
+    elif mode == "drop-ring":
+        gds = Flat(gds_path)
+        gds.replace(TAP, gds.region(TAP) - db.Region(gds.ring(arguments[0])))
+
     elif mode == "swap-implant":
         gds = Flat(gds_path)
         ring = db.Region(gds.ring(arguments[0]))
@@ -126,6 +134,20 @@ def main(argv):
 
     elif mode == "drop-key":
         del description[arguments[0]]
+
+    elif mode == "empty-key":
+        description[arguments[0]] = []
+
+    elif mode == "keep-first":
+        description[arguments[0]] = description[arguments[0]][:int(arguments[1])]
+
+    elif mode == "drop-ring-device":
+        device = arguments[0]
+        holders = [ring for ring in description["rings"] if device in ring["devices"]]
+        if not holders:
+            raise SystemExit(f"mutate_layout: no ring lists {device}")
+        for ring in holders:
+            ring["devices"].remove(device)
 
     else:
         raise SystemExit(f"mutate_layout: unknown mode {mode}")
