@@ -1,4 +1,4 @@
-# gm_unit bench against separate simulations of the schematic at tt 27 C
+# gm_unit bench against separate simulations of the schematic at tt 27 C, both rails
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -13,60 +13,105 @@ set figures {
     gm_reg_ms go_reg_us idd_reg_ua drop_reg_mv drop_head_reg_mv drop_foot_reg_mv vcm_reg_mv
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+set cell [file join $root cells gm_unit.spice]
+
+# bench decks by the name of their run folder
+set benches [dict create bench [file join $root benches gm_unit.sp]]
+
+# The suites share one interpreter, so this file keeps its own state apart.
+namespace eval ::unit_bench {
+    variable runs 0
+    variable outcomes
+    array set outcomes {}
 }
 
-# the kit's models at tt, 27 C and the 1.2 V supply
-proc header {title} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        return -code error "PDK_ROOT is not set, so the kit's models cannot be found"
+# Each simulation runs once, and every test that needs it gets the same
+# outcome.
+proc once {key command} {
+    if {![info exists ::unit_bench::outcomes($key)]} {
+        set code [catch {uplevel #0 $command} result]
+        set ::unit_bench::outcomes($key) [list $code $result]
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $models]} {
-        return -code error "PDK_ROOT holds no sky130A/libs.tech/combined/sky130.lib.spice"
+    lassign $::unit_bench::outcomes($key) code result
+    return -code $code $result
+}
+
+# the tt_27 corner of the specification
+proc corner {} {
+    pumgy::corners::find [pumgy::corners::read [file join $::root signoff notch.limits.toml]] tt_27
+}
+
+# The regulated rail is read from the bench file's own .param vreg, so the
+# separate simulations follow any change made there.
+proc regulated {path} {
+    set shown [pumgy::display $path]
+    set found [regexp -all -inline -nocase -line {^[ \t]*\.param[ \t]+vreg[ \t]*=(.*)$} [pumgy::read_file $path]]
+    set count [expr {[llength $found] / 2}]
+    if {$count != 1} {
+        error "$shown: expected one .param vreg line, found $count"
     }
-    return "* $title\n.lib $models tt\n.temp 27\n.param vdd=1.2\n"
+    set value [string trim [lindex $found 1]]
+    if {![string is double -strict $value]} {
+        error "$shown: vreg value \"$value\" is not a number"
+    }
+    return $value
+}
+
+# supply of a bench at its full or regulated rail
+proc supply {rail {bench bench}} {
+    if {$rail eq "full"} {
+        return [dict get [corner] vdd]
+    }
+    regulated [dict get $::benches $bench]
 }
 
 # writes a deck into a fresh folder of its own, runs it there and returns
 # the values of names
 proc simulate {name text names} {
     removeDirectory $name
-    set path [file join [makeDirectory $name] $name.sp]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
+    set path [pumgy::write_file [file join [makeDirectory $name] $name.sp] $text]
     pumgy::spice::run $path [file join [file dirname $path] run] $names
 }
 
+# a bench with the corner's models and supply
 proc bench_deck {title bench} {
-    set cell [file join $::root cells gm_unit.spice]
-    return "[header $title].include $cell\n.include $bench\n.end"
+    set corner [corner]
+    return "* $title\n[pumgy::spice::models $corner]\n.param vdd=[dict get $corner vdd]\n.include $::cell\n.include $bench\n.end\n"
 }
 
-# The bench runs once, and every test that needs it gets the same outcome.
-proc bench {} {
-    if {![info exists ::bench]} {
-        set code [catch {
-            simulate bench [bench_deck "gm_unit bench" [file join $::root benches gm_unit.sp]] $::figures
-        } result]
-        set ::bench [list $code $result]
+# A template of benches/ filled with the same models and supply as the bench
+# and with values, run in a folder of its own
+proc separate {template values names} {
+    set corner [corner]
+    set values [dict merge [list MODELS [pumgy::spice::models $corner] VDD [dict get $corner vdd]] $values]
+    set text [pumgy::spice::fill [pumgy::read_file [file join $::root benches $template.sp]] $values]
+    simulate ${template}_[incr ::unit_bench::runs] $text $names
+}
+
+proc bench {{name bench}} {
+    once [list bench $name] [list Bench $name]
+}
+
+proc Bench {name} {
+    simulate $name [bench_deck "gm_unit bench" [dict get $::benches $name]] $::figures
+}
+
+# a figure of a bench at a rail, named as at the full rail
+proc figure {name {rail full} {bench bench}} {
+    if {$rail eq "reg"} {
+        regsub {_([a-z]+)$} $name {_reg_\1} name
     }
-    lassign $::bench code result
-    return -code $code $result
+    dict get [bench $bench] $name
 }
 
-proc figure {name} {
-    dict get [bench] $name
+# trip point of a bench at a rail in volts
+proc trip {rail bench} {
+    expr {[figure vcm_mv $rail $bench] / 1e3}
 }
 
 # model and sizes of a device of the schematic
 proc device {name} {
-    foreach line [split [slurp [file join $::root cells gm_unit.spice]] \n] {
+    foreach line [split [pumgy::read_file $::cell] \n] {
         if {[lindex $line 0] eq $name} {
             return [lrange $line 5 end]
         }
@@ -84,121 +129,76 @@ proc compare {value reference tolerance} {
         [expr {100 * $apart}] [expr {100 * $tolerance}]
 }
 
-# Slope of the differential output current for inputs 5 mV either side of
-# the trip point, with the outputs held there. The central difference drops
-# the even terms of the transfer, so the bench's AC gm should agree closely.
-proc dc_slope {trip} {
-    set deck [header "gm_unit differential DC slope"]
-    append deck ".include [file join $::root cells gm_unit.spice]\n" [string map [list @trip $trip] {
-xdut inp inn outp outn en enb vddg vss gm_unit
-vsupply vddg 0 {vdd}
-vground vss 0 0
-ven en 0 {vdd}
-venb enb 0 0
-vcm cm 0 @trip
-vdiff diff 0 0
-eplus inp cm diff 0 0.5
-eminus inn cm diff 0 -0.5
-vop outp cm 0
-von outn cm 0
-.control
-set num_threads=1
-dc vdiff -5m 5m 5m
-let current = i(vop)-i(von)
-let slope_ms = (current[2]-current[0])/(v(diff)[2]-v(diff)[0])*1e3
-print slope_ms
-.endc
-.end
-}]
-    dict get [simulate dc_slope $deck slope_ms] slope_ms
+# separate simulations at a supply and trip point in volts
+proc dc_slope {supply trip} {
+    dict get [separate gm_unit_slope [list RAIL $supply TRIP $trip CELL $::cell] slope_ms] slope_ms
 }
 
-# Header and footer alone, fully on as in the bench, with 1 mV across each.
-# Like the bench, they run once.
-proc switch_resistance {} {
-    if {![info exists ::switches]} {
-        set ::switches [list [catch Switches result] $result]
-    }
-    lassign $::switches code result
-    return -code $code $result
+proc switch_resistance {supply} {
+    once [list switches $supply] [list Switches $supply]
 }
 
-proc Switches {} {
-    set deck [header "gm_unit header and footer alone"]
-    append deck [string map [list @head [device xhead] @foot [device xfoot]] {
-xhead vtop enb vddg vddg @head
-xfoot vbot en vss vss @foot
-vsupply vddg 0 {vdd}
-vground vss 0 0
-ven en 0 {vdd}
-venb enb 0 0
-vtop vtop 0 {vdd-1m}
-vbot vbot 0 1m
-.control
-set num_threads=1
-op
-let head_ohm = 1m/i(vtop)
-let foot_ohm = -1m/i(vbot)
-print head_ohm foot_ohm
-.endc
-.end
-}]
-    simulate switches $deck {head_ohm foot_ohm}
+proc Switches {supply} {
+    separate gm_unit_switches [list RAIL $supply HEAD [device xhead] FOOT [device xfoot]] {head_ohm foot_ohm}
 }
 
+proc inverters {supply trip} {
+    once [list inverters $supply $trip] [list Inverters $supply $trip]
+}
 
-# Small-signal parameters of the six inverters at the trip point, from an
-# operating point with all four signal ports held there, as in the bench
-proc inverters {trip} {
-    set deck [header "gm_unit inverters at the trip point"]
-    append deck ".include [file join $::root cells gm_unit.spice]\n" [string map [list @trip $trip] {
-xdut inp inn outp outn en enb vddg vss gm_unit
-vsupply vddg 0 {vdd}
-vground vss 0 0
-ven en 0 {vdd}
-venb enb 0 0
-vcm cm 0 @trip
-vip inp cm 0
-vin inn cm 0
-vop outp cm 0
-von outn cm 0
-.control
-set num_threads=1
-op
-}]
+proc Inverters {supply trip} {
     set names {}
     foreach k {1 2 3 4 5 6} {
-        foreach parameter {gm gds} {
-            append deck "let ${parameter}$k = @m.xdut.xn$k.msky130_fd_pr__nfet_01v8_lvt\[$parameter\]"
-            append deck " + @m.xdut.xp$k.msky130_fd_pr__pfet_01v8_lvt\[$parameter\]\n"
-            append deck "print ${parameter}$k\n"
-            lappend names ${parameter}$k
-        }
+        lappend names gm$k gds$k
     }
-    append deck ".endc\n.end\n"
-    simulate inverters $deck $names
+    separate gm_unit_op [list RAIL $supply TRIP $trip CELL $::cell] $names
 }
 
-# The trip point found the other way: outputs free, inputs following them
-proc free_trip {} {
-    set deck [header "gm_unit with its inputs following its outputs"]
-    append deck ".include [file join $::root cells gm_unit.spice]\n" {
-xdut inp inn outp outn en enb vddg vss gm_unit
-vsupply vddg 0 {vdd}
-vground vss 0 0
-ven en 0 {vdd}
-venb enb 0 0
-bcm inp 0 v=(v(outp)+v(outn))/2
-vtie inn inp 0
-.control
-set num_threads=1
-op
-let trip_mv = v(inp)*1e3
-print trip_mv
-.endc
-.end
+proc free_trip {supply} {
+    once [list free_trip $supply] [list FreeTrip $supply]
 }
-    dict get [simulate free_trip $deck trip_mv] trip_mv
+
+proc FreeTrip {supply} {
+    dict get [separate gm_unit_free_trip [list RAIL $supply CELL $::cell] trip_mv] trip_mv
+}
+
+# cross-checks of a bench at a rail
+
+# The slope and the bench agree to 0.03 % or better at tt 27 C on both rails,
+# so 1 % is loose for the numerics and still far from a lost factor of 2.
+proc check_slope {rail {bench bench}} {
+    compare [figure gm_ms $rail $bench] [dc_slope [supply $rail $bench] [trip $rail $bench]] 0.01
+}
+
+# The header's drop of 18 mV at the full rail bends the triode line by about
+# 1 % against the 1 mV resistance (0.2 % for its 3.3 mV at the regulated
+# rail), so the drops are held to 3 %.
+proc check_drop {switch rail {bench bench}} {
+    set resistance [dict get [switch_resistance [supply $rail $bench]] ${switch}_ohm]
+    compare [figure drop_${switch}_mv $rail $bench] \
+        [expr {$resistance * [figure idd_ua $rail $bench] / 1e3}] 0.03
+}
+
+# With the inputs at AC ground and the outputs driven differentially, outp
+# sees the output conductance of INV2 and INV5, the diode INV3 (gm3 + gds3)
+# and the cross-coupled INV5's gm driven from outn, so by hand
+#   go = gds2 + gds3 + gds5 + gm3 - gm5,
+# and gm is that of one input inverter. Both come from the operating point.
+proc check_go {rail {bench bench}} {
+    set p [inverters [supply $rail $bench] [trip $rail $bench]]
+    dict with p {}
+    compare [figure go_us $rail $bench] [expr {($gds2 + $gds3 + $gds5 + $gm3 - $gm5) * 1e6}] 0.01
+}
+
+proc check_gm {rail {bench bench}} {
+    set p [inverters [supply $rail $bench] [trip $rail $bench]]
+    compare [figure gm_ms $rail $bench] [expr {[dict get $p gm1] * 1e3}] 0.01
+}
+
+# The bench interpolates between 0.25 mV steps, so 0.1 % of trip points from
+# 460 to 580 mV is ample.
+proc check_trip {rail {bench bench}} {
+    compare [figure vcm_mv $rail $bench] [free_trip [supply $rail $bench]] 0.001
 }
 
 # the bench
@@ -207,51 +207,38 @@ test unit-1.1 {the bench prints every figure at both rails} -body {
 } -result [lrange $figures 0 end]
 
 test unit-1.2 {the trip point lies inside each rail} -body {
-    list [expr {0 < [figure vcm_mv] && [figure vcm_mv] < 1200}] \
-        [expr {0 < [figure vcm_reg_mv] && [figure vcm_reg_mv] < 900}]
+    lmap rail {full reg} {
+        expr {0 < [figure vcm_mv $rail] && [figure vcm_mv $rail] < 1e3 * [supply $rail]}
+    }
 } -result {1 1}
 
-# The slope and the bench agree to better than 0.01 % at tt 27 C, so 1 % is
-# loose for the numerics and still far from a lost factor of 2.
+# full rail
 test unit-2.1 {gm_ms matches the DC slope at the trip point to 1 %} -body {
-    compare [figure gm_ms] [dc_slope [expr {[figure vcm_mv] / 1e3}]] 0.01
+    check_slope full
 } -result within
 
-# A switch drop of 18 mV at tt 27 C bends the triode line by about 1 %
-# against the 1 mV resistance, so the drops are held to 3 %.
 test unit-2.2 {drop_head_mv matches the header's resistance times idd_ua to 3 %} -body {
-    set resistance [dict get [switch_resistance] head_ohm]
-    compare [figure drop_head_mv] [expr {$resistance * [figure idd_ua] / 1e3}] 0.03
+    check_drop head full
 } -result within
 
 test unit-2.3 {drop_foot_mv matches the footer's resistance times idd_ua to 3 %} -body {
-    set resistance [dict get [switch_resistance] foot_ohm]
-    compare [figure drop_foot_mv] [expr {$resistance * [figure idd_ua] / 1e3}] 0.03
+    check_drop foot full
 } -result within
 
 test unit-2.4 {drop_mv is the sum of the two drops} -body {
     compare [figure drop_mv] [expr {[figure drop_head_mv] + [figure drop_foot_mv]}] 1e-6
 } -result within
 
-# With the inputs at AC ground and the outputs driven differentially, outp
-# sees the output conductance of INV2 and INV5, the diode INV3 (gm3 + gds3)
-# and the cross-coupled INV5's gm driven from outn, so by hand
-#   go = gds2 + gds3 + gds5 + gm3 - gm5,
-# and gm is that of one input inverter. Both come from the operating point.
 test unit-2.5 {go_us matches the hand sum of the inverters' conductances to 1 %} -body {
-    set p [inverters [expr {[figure vcm_mv] / 1e3}]]
-    dict with p {}
-    compare [figure go_us] [expr {($gds2 + $gds3 + $gds5 + $gm3 - $gm5) * 1e6}] 0.01
+    check_go full
 } -result within
 
 test unit-2.6 {gm_ms matches the input inverter's gm from the operating point to 1 %} -body {
-    set p [inverters [expr {[figure vcm_mv] / 1e3}]]
-    compare [figure gm_ms] [expr {[dict get $p gm1] * 1e3}] 0.01
+    check_gm full
 } -result within
 
-# The bench interpolates between 0.25 mV steps, so 0.1 % of 580 mV is ample.
 test unit-2.7 {vcm_mv matches the trip point of the free-running outputs to 0.1 %} -body {
-    compare [figure vcm_mv] [free_trip] 0.001
+    check_trip full
 } -result within
 
 # comparison limits
@@ -274,24 +261,76 @@ test unit-3.4 {a value with the wrong sign is not} -body {
 # garbled runs
 test unit-4.1 {bench output without gm_ms fails the parser} -body {
     bench
-    set log [slurp [file join [temporaryDirectory] bench run run.log]]
+    set log [pumgy::read_file [file join [temporaryDirectory] bench run run.log]]
     pumgy::spice::parse [regsub -line {^gm_ms = .*$} $log {}] $figures
 } -returnCodes error -result {no value printed for gm_ms}
 
 test unit-4.2 {bench output with a garbled gm_ms fails the parser} -body {
     bench
-    set log [slurp [file join [temporaryDirectory] bench run run.log]]
+    set log [pumgy::read_file [file join [temporaryDirectory] bench run run.log]]
     pumgy::spice::parse [regsub -line {^(gm_ms = [-+.0-9]+)e} $log {\1x}] $figures
 } -returnCodes error -match glob -result {gm_ms value "*x*" is not a number}
 
 test unit-4.3 {a trip point that is never found fails the run} -body {
-    set text [string map {i(vop)=0 i(vop)=1} [slurp [file join $root benches gm_unit.sp]]]
-    set dir [makeDirectory no_trip]
-    set bench [file join $dir gm_unit.sp]
-    set channel [open $bench w]
-    puts -nonewline $channel $text
-    close $channel
+    set text [string map {i(vop)=0 i(vop)=1} [pumgy::read_file [dict get $benches bench]]]
+    set bench [pumgy::write_file [file join [makeDirectory no_trip] gm_unit.sp] $text]
     simulate no_trip_run [bench_deck "gm_unit bench, no trip point" $bench] $figures
 } -returnCodes error -match glob -result {spice: *no_trip_run.sp: ngspice error: *vtrip_coarse*}
+
+# regulated rail, read from the bench
+test unit-5.1 {gm_reg_ms matches the DC slope at the trip point to 1 %} -body {
+    check_slope reg
+} -result within
+
+test unit-5.2 {drop_head_reg_mv matches the header's resistance times idd_reg_ua to 3 %} -body {
+    check_drop head reg
+} -result within
+
+test unit-5.3 {drop_foot_reg_mv matches the footer's resistance times idd_reg_ua to 3 %} -body {
+    check_drop foot reg
+} -result within
+
+test unit-5.4 {drop_reg_mv is the sum of the two drops} -body {
+    compare [figure drop_mv reg] [expr {[figure drop_head_mv reg] + [figure drop_foot_mv reg]}] 1e-6
+} -result within
+
+test unit-5.5 {go_reg_us matches the hand sum of the inverters' conductances to 1 %} -body {
+    check_go reg
+} -result within
+
+test unit-5.6 {gm_reg_ms matches the input inverter's gm from the operating point to 1 %} -body {
+    check_gm reg
+} -result within
+
+test unit-5.7 {vcm_reg_mv matches the trip point of the free-running outputs to 0.1 %} -body {
+    check_trip reg
+} -result within
+
+test unit-5.8 {a bench without a .param vreg line has no regulated rail} -body {
+    set text [regsub -all -line {^\.param vreg.*$} [pumgy::read_file [dict get $benches bench]] {}]
+    regulated [pumgy::write_file [file join [makeDirectory no_vreg] gm_unit.sp] $text]
+} -returnCodes error -match glob -result {*gm_unit.sp: expected one .param vreg line, found 0}
+
+test unit-5.9 {a vreg that is not a plain number is refused} -body {
+    set text [regsub -all -line {^\.param vreg.*$} [pumgy::read_file [dict get $benches bench]] {.param vreg = {vdd*0.75}}]
+    regulated [pumgy::write_file [file join [makeDirectory formula_vreg] gm_unit.sp] $text]
+} -returnCodes error -match glob -result {*gm_unit.sp: vreg value "{vdd\*0.75}" is not a number}
+
+# The regulated branch switched to the full rail. The footer's gate is en at
+# vdd on either rail, so its check cannot tell the rails apart and is left out.
+test unit-6.1 {a bench that runs both branches at the full rail fails the regulated cross-checks} -body {
+    set text [pumgy::read_file [dict get $benches bench]]
+    if {[regsub -all {let rail = rail_reg} $text {let rail = rail_full} text] != 1} {
+        error "benches/gm_unit.sp has no single \"let rail = rail_reg\" line"
+    }
+    dict set benches full_twice [pumgy::write_file [file join [makeDirectory full_twice_deck] gm_unit.sp] $text]
+    set caught {}
+    foreach check {check_slope {check_drop head} check_go check_gm check_trip} {
+        if {[{*}$check reg full_twice] ne "within"} {
+            lappend caught $check
+        }
+    }
+    set caught
+} -result {check_slope {check_drop head} check_go check_gm check_trip}
 
 cleanupTests
