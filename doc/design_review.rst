@@ -20,7 +20,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
    * - DR2
      - high
      - The planned 1 % linear cross-check at the paper's worked point (Cg 10 pF, Cn 40 pF) could not pass. AC gives 3.35 ohm and eq. (2) 7.67 ohm, while eq. (2) without its factor 2 gives 3.83 ohm and comes closer.
-     - Eq. (2) is checked against AC where Cg = Cn (7.65 against 7.67 ohm) and the full expression at the paper's point, both to 1 %. The 7.7 ohm worked value remains a test of eq. (2) alone.
+     - Eq. (2) is checked against AC where Cg = Cn (7.6667 ohm against 7.6626 ohm in AC, crosscheck-1.2 of tests/equations.test) and the full expression at the paper's point, both to 1 %. The 7.7 ohm worked value remains a test of eq. (2) alone.
      - tests/equations.test checks eq. (2) against AC where Cg = Cn and the full expression at the paper's point, both to 1 %. The sign-off fault rgyr_factor_two drops the factor 2 from eq. (2), and the cross-check catches it.
    * - DR3
      - high
@@ -31,7 +31,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
      - Regulate gm instead of current. A replica loop sets the shared rail so that the unit gm follows 1/R, and at ss -40 C it saturates with the pass device fully on. Header and footer are plain enable switches that drop at most 5 mV together at ss -40 C.
-     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the drop is 4.50 mV against the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
+     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the drop is 4.50 mV, and unit_switch_drop, a gating row of the project's configuration, holds it to the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
    * - DR5
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
@@ -41,7 +41,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - medium
      - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
      - The notch frequency is the lowest frequency at which Im Z crosses zero from negative to positive, now the specification's wording. The bench searches a bracket around the eq. (3) value, and a crossing on the bracket's edge fails the run.
-     - Step 5 builds the tuning bench for tune_low and tune_high, and a test of it on that word with a wide sweep (see `Open points`_).
+     - Step 5 builds the tuning bench for tune_low and tune_high. The transistor cross-check of the notch core in step 5 runs that word (the 1 by 1 word with the largest Cgyr word at ss -40 C, swept from 1 MHz to 1 GHz) and must report the series resonance, not the sweep's edge.
    * - DR7
      - high
      - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
@@ -51,11 +51,11 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - The conversion is the magnitude of a near zero-mean ratio, and its logarithm has a long tail toward very good samples. Mean plus three sigma of the dB values sits about 23 dB above the per-component sigma and would demand a sigma of 0.068 %.
      - The specification holds the magnitude in percent, with its 3-sigma point at most 1 % (-40 dB). The budget is then about 0.7 % at ss -40 C.
-     - Step 5 builds the mismatch bench for dm_to_cm at all seven corners with 40 samples, and step 8 runs it after extraction. Step 5 also checks one sample's conversion against a hand calculation from its simulated Gm2 imbalance (see `Open points`_).
+     - Step 5 builds the mismatch bench for dm_to_cm at all seven corners with 40 samples, and step 8 runs it after extraction. The same step checks one sample's conversion against a hand calculation from that sample's simulated Gm2 half-to-half imbalance.
    * - DR9
      - high
      - Three planted faults were bound to rows that cannot catch them. A placement asymmetry sits in both copies of one extracted cell and cancels in fI - fQ. A Gm2 inverter at half of 0.35 um has no pfet_01v8_lvt model, and a crash is no catch. At 0.7 um one inverter of twelve moves Rgyr by -5 to +8 %, and one finger of a 31-unit bank moves the lowest notch by 1.6 %.
-     - Each fault is bound to a row that can catch it. The half-length fault covers all Gm2 units, so Gm2 needs L of 0.7 um or more (the design file sets 0.7 um for every inverter of gm_unit). The spread and range catches stay listed misses, the spread fault is release-only, and no length, pair or margin is chosen to make a fault visible.
+     - Each fault is bound to a row that can catch it. The half-length fault covers all Gm2 units. Where the sizer puts Gm2 under 0.7 um, the patch halves the nMOS, takes the pMOS to 0.35 um (pfet_01v8_lvt has no model below it) and the fault stays listed as a reduced plant (amended in the third round). The spread and range catches stay listed misses, the spread fault is release-only, and no length, pair or margin is chosen to make a fault visible.
      - The [[fault]] entries centroid_asymmetric, guard_ring_missing and dummy_missing are planted on the gm_unit generator and caught by the layout check (layout/check_layout.py). gm2_half_length (rgyr) and gm2_half_length_one_side (dm_to_cm) come with step 5, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
    * - DR10
      - high
@@ -66,7 +66,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
 Second review: the rail regulator
 ---------------------------------
 
-A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers come from one ngspice deck per corner (not kept in the repository) that holds the schematic gm_unit at its trip point through zero-volt sources from one common-mode source, as the unit's testbench does, and finds the trip point again 10 mV either side of a rail of 0.9, 1.0 and 1.2 V. The slope of the supply current over those 20 mV is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held, the slope is 1.6 to 1.8 times higher.
+A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers below come from the rail-load bench, benches/rail_load.sp, on the schematic of the first gm_unit (L 0.7 um, design/notch.tcl before the sizer), run with ``signoff sim signoff/notch.toml rail --corner CORNER --schematic`` at tt_27, ss_m40 and ff_85. The bench holds one enabled and one disabled gm_unit with every port at the enabled unit's trip point, finds the trip point again 10 mV either side of a rail of 0.9, 1.0 and 1.2 V, and takes the slope of each unit's supply current over those 20 mV. That slope (g) is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held (gheld) it is 1.57 to 1.76 times higher. A disabled unit's slope (goff) is its leakage, and the load of n1 + n2 enabled units out of N is (n1 + n2) g + (N - n1 - n2) goff. The same bench runs after extraction in `signoff run signoff/notch.toml` as the stretch rows unit_rail_load_* and unit_rail_leak_*.
 
 .. list-table::
    :header-rows: 1
@@ -79,20 +79,65 @@ A second review of the plan, made by reading it, found two problems with the rai
      - Covered by
    * - R2.1
      - high
-     - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. The deck gives a ratio of 3.99 to 4.00 between 8 and 2 units at every rail at tt 27 C and ss -40 C. At ff 85 C the six off units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.56 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.43 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
+     - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. For 8 and 2 enabled units out of 8 the bench gives a load ratio of 3.99 to 4.00 at every rail at tt 27 C and ss -40 C. At ff 85 C the six disabled units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.57 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.42 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
      - The settling and start-up benches also record vddg at the lowest and the highest word, after a load step and after turn-on, and fail if its ringing does not decay.
      - Step 5 builds the regulator with the load-step and turn-on events and the vddg record in the settling and start-up benches. The rule stands in the reasons of the pending rows notch:spec:settling and notch:spec:startup, because the locked list takes no new project rows.
    * - R2.2
      - high
-     - The rail decoupling cannot be the regulator's dominant pole within the area row. Every capacitor is MiM at about 2 fF/um2, and the area budget holds no decoupling. At tt 27 C one unit presents 2.71 mS at a 1.0 V rail (4.47 mS with the common mode held), so 8 units load the rail with 21.7 mS. Even 140 pF (70,000 um2) puts the rail pole at 24.6 MHz at full Gm, and a loop gain of 20 crosses unity near 490 MHz. A 1 MHz rail pole at full Gm needs about 3.4 nF, or 1.7 mm2. At ff 85 C and 0.9 V one unit presents 4.65 mS, which puts the pole at 42 MHz with 140 pF.
+     - The rail decoupling cannot be the regulator's dominant pole within the area row. Every capacitor is MiM at about 2 fF/um2, and the area budget holds no decoupling. At tt 27 C one unit presents 2.71 mS to a 1.0 V rail (4.47 mS with the common mode held), so 8 units load the rail with 21.7 mS. Even 140 pF (70,000 um2) puts the rail pole at 24.6 MHz at full Gm, and a loop gain of 20 crosses unity near 490 MHz. A 1 MHz rail pole at full Gm needs about 3.4 nF, or 1.7 mm2. At ff 85 C and 0.9 V one unit presents 4.65 mS, which puts the pole at 42 MHz with 140 pF.
      - The pass device's gate is the dominant pole, with unity gain well below the rail pole at the lowest word, and the decoupling MiM is counted in the area budget. The rail pole is lowest at the lowest word. At tt 27 C and 0.9 V, for example, two units load the rail with 2.58 mS, which puts it at 2.9 MHz with 140 pF.
      - Step 5 builds the regulator and the sizer's area estimate, which must count the decoupling MiM. The rule stands in the reasons of the pending rows pumgy:sizer and notch:spec:area.
+
+Third review: the regulated unit and the regulator
+--------------------------------------------------
+
+A third review held the first gm_unit at its ss -40 C gm at every corner and then read the changed plan for faults at limits, errors and mode changes. Its rows are kept here as R3.0 to R3.5. The numbers are the review's, from its own studies and small ngspice checks of stand-in parts, and are not simulated in this repository yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.0
+     - high
+     - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
+     - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
+     - The sizer in step 5: its unit model against the unit bench on the schematic at tt 27 C and ff 85 C, and its prediction of one word against the linear gyrator of the equation module. The transistor cross-check of the notch core at all seven corners (pumgy:crosscheck_transistor), and the tune_low, tune_high and rgyr rows on the schematic notch.
+   * - R3.1
+     - high
+     - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.
+     - The buffer's output stage reaches vss, and the bench holds the pass device's source-gate voltage to at least 1.15 V and the total drop (pass device, header and footer) to at most 10 mV at ss -40 C and full Gm.
+     - The regulator bench in step 5 at ss -40 C, as the project's rows regulator_* in signoff/notch.toml (notch:spec:regulator_* on the open list until they are met).
+   * - R3.2
+     - high
+     - Unit gm moves by 0.6 to 0.9 % per mV of rail. The per-copy budget of the I/Q row is 0.71 % and the units take 0.54 %, so the rail buffer alone would need an offset under 0.5 mV at one sigma, and 1 mV gives a 3-sigma spread of 4.4 % against 3 %.
+     - The replica runs on vddg, so the slow outer loop integrates the buffer's offset away, and each copy of the notch has its whole regulator inside the mismatch bench.
+     - The regulator bench in step 5, with a 2 mV offset source in series with one buffer input in a bench copy, compares vddg and the held gm with the same run without it. The mismatch bench runs iq_spread with each copy's own regulator.
+   * - R3.3
+     - high
+     - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
+     - The sizer bounds the cancellation by the 3-sigma low point of Re Z at the lowest word and the smallest Cgyr word, and the mismatch bench steps to that word in the same ngspice runs and fails any sample below 1 ohm.
+     - The sizer's bound in step 5, and the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
+   * - R3.4
+     - medium
+     - At ss -40 C the loop is saturated and the pass device is in triode, so the loop gain is about -41 dB and never crosses unity. A bench that demands a phase margin there either always fails or skips.
+     - The loop-gain bench classifies the operating point first. Where the loop is saturated it says so and holds the source-gate voltage and the drop instead, and a missing crossover at any other corner fails.
+     - The loop-gain bench of the regulator in step 5 (a Tian or Middlebrook probe in the buffer's loop) at every corner, at the lowest and the highest legal word, in the regulator_* rows.
+   * - R3.5
+     - medium
+     - The independent enables allow 66 words with Gm1 or Gm2 empty, which leave G or P without a DC path. A one-unit word halves the lowest rail load again, which takes a buffer set for 60 degrees at two units to about 41 degrees, and the passive row's sweep finds no series resonance there.
+     - The decoder emits only words with at least one unit in each of Gm1 and Gm2 and all-off, applies a word at one edge through an update latch, and resets to all-off. The benches take their words from the decoder.
+     - The word list written once in the package and used by the tuning bench of the notch in step 5, and the control tests and co-simulation in step 7 (pumgy:control).
+
+The review makes two smaller points. In a stand-in bias loop without its start-up device, leakage restarted the loop within 20 us at 27 C and 85 C, so the startup_removed fault may be caught only at the -40 C corners. The plan's rail-load figures are corrected to the study's 3.5 mS at a 1 plus 1 word and 14 mS at 2 plus 6 (ss -40 C, first gm_unit). The rail-load bench above gives 1.76 mS per enabled unit on the schematic at ss -40 C and 1.2 V, which agrees.
 
 Open points
 -----------
 
-The review asks for these checks, which the "Verification" section of "PUMGY architecture" does not list:
+The review asks for this check, which the "Verification" section of "PUMGY architecture" does not list and no step schedules yet:
 
-- A test of the tuning bench on the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C, swept to 1 GHz (DR6).
-- The sizer's area estimate against signoff's area figure (DR7).
-- One sample's conversion against a hand calculation from its simulated Gm2 imbalance (DR8).
+- The sizer's area estimate against signoff's area figure of the drawn notch (DR7).

@@ -1,7 +1,7 @@
 Equations of the notch and the TIA
 ==================================
 
-The notch is a series resonator. Each port pin reaches the port node P of a gyrator through Cnotch, and the gyrator's two transconductors make P look like an inductor, so the branch drops to a small resistance Rgyr at the notch frequency. lib/pumgy/equations.tcl holds the equations for this branch and for the two-stage TIA it works against, taken from Sections II-A and II-B of the front-end paper (A 65 nm CMOS receiver front-end with a tunable base-band notch filter for close-in blockers). Beside the paper's eq. (2) it gives the full series loss, which the sizer needs wherever Cgyr differs from Cnotch or P carries capacitance. The module also checks the equations against ngspice AC on linear models of the gyrator and the TIA.
+The notch is a series resonator. Each port pin reaches the port node P of a gyrator through Cnotch, and the gyrator's two transconductors make P look like an inductor, so the branch drops to a small resistance Rgyr at the notch frequency. lib/pumgy/equations.tcl holds the equations for this branch and for the two-stage TIA it works against, taken from Sections II-A and II-B of the front-end paper ("A CMOS receiver front-end with a tunable base-band notch filter for close-in blockers"). Beside the paper's eq. (2) it gives the full series loss, which the sizer needs wherever Cgyr differs from Cnotch or P carries capacitance. The module also checks the equations against ngspice AC on linear models of the gyrator and the TIA.
 
 Every equation is a procedure in the namespace pumgy::equations with named options in SI units. A missing option, a value that is not a plain number (``10p`` is refused), a negative value and a zero that the equation divides by all fail with a message that names the procedure and the option. Frequencies come back in Hz and the roots of eqs. (7) to (10) in rad/s.
 

@@ -52,13 +52,13 @@ The sizes are hand-set from the early budget of the plan ("PUMGY architecture", 
      - 10
      - 0.7
      - 16
-     - The gyrator study's 157 um case at L 0.7 um gave 18.7 ohm at ss -40 C with 40 pF per half and 1.3 mA for eight units, inside the 25 ohm row with room for the capacitance at P. Rounded to 16 fingers of 10 um.
+     - The early gyrator study's 157 um case at L 0.7 um (eight units, 40 pF per half, 1.3 mA at ss -40 C), rounded to 16 fingers of 10 um. That study read Rgyr at half the port value. Corrected, the case gives 37.3 ohm, and with its gm held at the ss -40 C value at every corner this unit covers only 6 to 32 MHz and gives 38 to 52 ohm at Cg = Cn, so it misses both the rgyr row and the tuning range (design review, R3.0). The sizer resizes it.
    * - INV1, INV2 pMOS
      - pfet_01v8_lvt
      - 20
      - 0.7
      - 16
-     - Twice the nMOS width, as in the budget's inverter, which trips at 541 mV at ss -40 C and 627 mV at ff 85 C.
+     - Twice the nMOS width, as in the inverter of the committed trip-point tables, which at L 0.7 um and a 1.2 V rail trips at 542 mV at ss -40 C and 625 mV at ff 85 C (``bin/pumgy lookup inverter_ss_m40 vtrip -l 0.7 -rail 1.2``, and the same for inverter_ff_85).
    * - INV3 to INV6 nMOS
      - nfet_01v8_lvt
      - 10
@@ -84,14 +84,14 @@ The sizes are hand-set from the early budget of the plan ("PUMGY architecture", 
      - 48
      - As above. Each switch is split into two halves at the two ends of its row, and the halves share a column, so equal finger counts cost no width.
 
-L of 0.7 um for every inverter gives a gm/gds of 46 at ss -40 C (44 to 54 over the corners) and keeps Gm2 long enough for the half-length fault of the plan (design review, DR9).
+L of 0.7 um for every inverter gives that inverter a gm/gds of 46.5 at ss -40 C and 42.6 to 54.1 over the seven corners on a 1.2 V rail (``bin/pumgy lookup inverter_CORNER gm/gds -l 0.7 -rail 1.2``), and was chosen to keep Gm2 long enough for the half-length fault of the plan (design review, DR9).
 
 The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (`signoff sim signoff/notch.toml unit --corner ss_m40 --schematic`) the unit draws 164 uA and the header drops 2.38 mV and the footer 0.58 mV, 2.96 mV together. On the netlist extracted with wire resistance, in `signoff run signoff/notch.toml` (row unit_switch_drop), the drop from the vddg port to the middle of the inner rails is 4.50 mV at 159 uA. The difference is the resistance of the wiring, about 1.5 mV, which is why the switches are larger than the schematic alone asks for. Runs of `signoff run signoff/notch.toml` with other finger counts in the design file (both switches alike) gave 5.50 mV at 36, 4.77 mV at 44 and 4.27 mV at 52 fingers.
 
 Characterisation after extraction
 ---------------------------------
 
-benches/gm_unit.sp holds the four signal ports of one unit at its trip point and measures, at the full rail and at a lower rail standing for the regulated one (vreg, 0.9 V in the deck), the differential transconductance gm, the differential output conductance go, the supply current, the header and footer drops and the output common mode. gm is the short-circuit differential output current over the differential input voltage at 1 kHz, which for a Nauta unit is the gm of one input inverter, and go is signed so that a cross-coupled pair stronger than the diode loads shows as negative. The figures below are from `make check` (its `signoff run signoff/notch.toml`, rows unit_*) on the netlist extracted with wire resistance. They are stretch rows until the sizer sets binding unit rows; only the drop at ss -40 C carries a limit (5 mV).
+benches/gm_unit.sp holds the four signal ports of one unit at its trip point and measures, at the full rail and at a lower rail standing for the regulated one (vreg, 0.9 V in the deck), the differential transconductance gm, the differential output conductance go, the supply current, the header and footer drops and the output common mode. gm is the short-circuit differential output current over the differential input voltage at 1 kHz, which for a Nauta unit is the gm of one input inverter, and go is signed so that a cross-coupled pair stronger than the diode loads shows as negative. The figures below are from `make check` (its `signoff run signoff/notch.toml`, rows unit_*) on the netlist extracted with wire resistance. They are stretch rows, printed and not judged, except unit_switch_drop, a gating row of the project's configuration that holds the drop at ss -40 C to 5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ From `signoff run signoff/notch.toml` on this design file, run by `make check`:
    * - Check
      - Result
    * - DRC (KLayout deck and Magic's full rules)
-     - no violation
+     - no violation of the rules that were run. Antenna rules are not run, and density rules run only on cells marked as finished tiles (density = true), which gm_unit is not.
    * - LVS (Magic and netgen, with device sizes)
      - 14 devices and 8 ports match
    * - Extraction
@@ -291,7 +291,9 @@ From `signoff run signoff/notch.toml` on this design file, run by `make check`:
    * - Area
      - 4854 um2 (119.8 um by 40.5 um)
    * - Switch drop at ss -40 C, extracted
-     - 4.50 mV (at most 5 mV)
+     - 4.50 mV (at most 5 mV, row unit_switch_drop)
+   * - Mismatch
+     - not simulated; no row of gm_unit has samples
    * - Layout check (`make layout-check`)
      - clean
    * - Planted layout faults (guard_ring_missing, dummy_missing, centroid_asymmetric)

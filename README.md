@@ -48,4 +48,4 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 
 ## Status
 
-The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
+The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
