@@ -66,7 +66,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
 Second review: the rail regulator
 ---------------------------------
 
-A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers below come from the rail-load bench, benches/rail_load.sp, on the schematic of the first gm_unit (L 0.7 um, design/notch.tcl before the sizer), run with ``signoff sim signoff/notch.toml rail --corner CORNER --schematic`` at tt_27, ss_m40 and ff_85. The bench holds one enabled and one disabled gm_unit with every port at the enabled unit's trip point, finds the trip point again 10 mV either side of a rail of 0.9, 1.0 and 1.2 V, and takes the slope of each unit's supply current over those 20 mV. That slope (g) is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held (gheld) it is 1.57 to 1.76 times higher. A disabled unit's slope (goff) is its leakage, and the load of n1 + n2 enabled units out of N is (n1 + n2) g + (N - n1 - n2) goff. The same bench runs after extraction in `signoff run signoff/notch.toml` as the stretch rows unit_rail_load_* and unit_rail_leak_*.
+A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers below come from the rail-load bench, benches/rail_load.sp, on the schematic of the first gm_unit (L 0.7 um, design/notch.tcl before the sizer), run with ``signoff sim signoff/notch.toml rail --corner CORNER --schematic`` at tt_27, ss_m40 and ff_85. In the bench an enabled gm_unit holds its four ports, tied together, at its own trip point, and a disabled gm_unit shares that node. Operating points at a rail of 0.9, 1.0 and 1.2 V and 10 mV either side of it give the slope of each unit's supply current over those 20 mV. That slope (g) is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held at the rail's trip point (gheld, a third unit whose ports a source holds) it is 1.57 to 1.76 times higher. A disabled unit's slope (goff) is its leakage, and the load of n1 + n2 enabled units out of N is (n1 + n2) g + (N - n1 - n2) goff. The same bench runs after extraction in `signoff run signoff/notch.toml` as the stretch rows unit_rail_load_* and unit_rail_leak_*.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ A second review of the plan, made by reading it, found two problems with the rai
      - Covered by
    * - R2.1
      - high
-     - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. For 8 and 2 enabled units out of 8 the bench gives a load ratio of 3.99 to 4.00 at every rail at tt 27 C and ss -40 C. At ff 85 C the six disabled units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.57 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.42 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
+     - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. For 8 and 2 enabled units out of 8 the bench gives a load ratio of 3.99 to 4.00 at every rail at tt 27 C and ss -40 C. At ff 85 C the six disabled units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.56 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.42 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
      - The settling and start-up benches also record vddg at the lowest and the highest word, after a load step and after turn-on, and fail if its ringing does not decay.
      - Step 5 builds the regulator with the load-step and turn-on events and the vddg record in the settling and start-up benches. The rule stands in the reasons of the pending rows notch:spec:settling and notch:spec:startup, because the locked list takes no new project rows.
    * - R2.2
