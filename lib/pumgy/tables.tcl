@@ -1,6 +1,7 @@
-# Device and trip-point inverter tables from the kit's models, and their lookup
+# Device, inverter and kit tables from the kit's models, and their lookup
 namespace eval ::pumgy::tables {
     variable devices {nfet_01v8_lvt pfet_01v8_lvt}
+    variable kinds [concat $devices {inverter switch capacitor resistor mismatch}]
     variable lengths {0.35 0.5 0.7 1.0 1.5 2.0}
     variable drains {0.1 0.2 0.3 0.45 0.6 0.9 1.2}
     # 0 to 1.2 V in 50 mV steps, the rail from 0.6 V
@@ -14,6 +15,18 @@ namespace eval ::pumgy::tables {
     variable rails [lrange $gates 12 end]
     variable width 10
     variable inverter_widths {n 10 p 20}
+    # The inverter is drawn in fingers of 2.5 um (nMOS) and 5 um (pMOS), as
+    # the sizer draws gm_unit, because the kit bins its models by finger width.
+    variable inverter_fingers 4
+    # Header and footer of a disabled unit, in um per table inverter and in
+    # the inverter's fingers. gm_unit has 560 um of header and 282.5 um of
+    # footer for about 40 table inverters, 14 and 7 um each, so we take 15
+    # and 7.5 um (three fingers each). The pair of the off measurement shares
+    # twice these widths.
+    variable enable_switch {header 15 footer 7.5 l 0.35}
+    # AC on A of a pair, B takes the opposite
+    variable pair_drive 0.5
+    variable frequency 1e6
 
     # operating-point parameters saved per device
     variable parameters {id gm gds cgg vth}
@@ -22,12 +35,26 @@ namespace eval ::pumgy::tables {
     variable columns {
         nfet_01v8_lvt {L(um) VDS(V) VGS(V) ID/W(uA/um) gm/ID(1/V) gm/gds fT(GHz) Vth(V)}
         pfet_01v8_lvt {L(um) VSD(V) VSG(V) ID/W(uA/um) gm/ID(1/V) gm/gds fT(GHz) |Vth|(V)}
-        inverter {L(um) VDD(V) Vtrip(V) IDD(uA) gm(mS) gds(uS) gm/gds}
+        inverter {L(um) VDD(V) Vtrip(V) IDD(uA) gm(mS) gds(uS) gm/gds C11(fF) C12(fF) C21(fF) C22(fF)
+            gmac(mS) gdsac(uS) G11off(uS) C11off(fF) G12off(uS) C12off(fF) G21off(uS) C21off(fF)
+            G22off(uS) C22off(fF)}
+        switch {L(um) VG(V) RnW(ohm*um) RpW(ohm*um) CnOff(fF/um) CnDS(fF/um)}
+        capacitor {W(um) L(um) C(fF)}
+        resistor {type W(um) L(um) R(ohm)}
+        mismatch {L(um) VDD(V) samples sigma_gm(%) sigma_vtrip(mV)}
     }
     # figure names of the lookups and their columns
     variable figures {
         device {vgs 2 id/w 3 gm/id 4 gm/gds 5 ft 6 vth 7}
-        inverter {vtrip 2 idd 3 gm 4 gds 5 gm/gds 6}
+        inverter {vtrip 2 idd 3 gm 4 gds 5 gm/gds 6 c11 7 c12 8 c21 9 c22 10 gmac 11 gdsac 12
+            g11off 13 c11off 14 g12off 15 c12off 16 g21off 17 c21off 18 g22off 19 c22off 20}
+        switch {rnw 2 rpw 3 cnoff 4 cnds 5}
+        mismatch {sigma_gm 3 sigma_vtrip 4}
+    }
+    # the procedure that reads each kind
+    variable readers {
+        nfet_01v8_lvt lookup pfet_01v8_lvt lookup inverter lookup_inverter switch lookup_switch
+        capacitor capacitor resistor resistance mismatch lookup_mismatch
     }
 
     variable folder [file join $::pumgy::root tests cases tables]
@@ -62,20 +89,40 @@ vt t 0 0
 .control
 set numdgt=9
 {{RAILS}}
+
+* Small-signal copies of every inverter in a second circuit, so that the
+* sweeps above do not carry them. They are held at the trip points of the
+* first circuit's operating points, which stay readable as opN.vector.
+source {{SMALL}}
+{{AC}}
 .endc
+.end
+}
+
+    # Per length: an on inverter driven at its input (a) and one at its
+    # output (b), and two disabled pairs, driven at their inputs (c) and at
+    # their outputs (d). The port that is not driven is held by a source
+    # without AC, so it is at AC ground.
+    variable small_signal_deck {* {{TITLE}}
+{{MODELS}}
+
+vdd rail 0 1.2
+vsupply supply 0 {{SUPPLY}}
+{{COPIES}}
 .end
 }
 }
 
-# Writes the tables of every kind (nfet_01v8_lvt, pfet_01v8_lvt, inverter)
-# at every corner, and returns their paths. Options: -corners, -kinds,
-# -lengths (lists), -jobs, -out and -work (folders).
+# Writes the tables of every kind (nfet_01v8_lvt, pfet_01v8_lvt, inverter,
+# switch, capacitor, resistor, mismatch) at every corner, and returns their
+# paths. Options: -corners, -kinds, -lengths (lists), -jobs, -out and -work
+# (folders).
 proc ::pumgy::tables::generate {args} {
-    variable devices
+    variable kinds
     variable lengths
     variable folder
     variable limits
-    set options [dict create -corners {} -kinds [concat $devices inverter] -lengths $lengths \
+    set options [dict create -corners {} -kinds $kinds -lengths $lengths \
         -jobs 1 -out $folder -work [file join $::pumgy::root build tables]]
     foreach {option value} $args {
         if {![dict exists $options $option]} {
@@ -106,36 +153,38 @@ proc ::pumgy::tables::generate {args} {
     set runs {}
     set jobs {}
     foreach corner $corners {
-        foreach kind ${-kinds} {
-            set name ${kind}_[dict get $corner name]
+        foreach {group members} [Groups ${-kinds}] {
+            set name ${group}_[dict get $corner name]
             set dir [file join ${-work} $name]
             file delete -force $dir
             file mkdir $dir
-            set deck [file join $dir $name.sp]
-            if {$kind eq "inverter"} {
-                set text [InverterDeck $corner $chosen]
-                set names [InverterNames $chosen]
-            } else {
-                set text [DeviceDeck $kind $corner $chosen]
-                set names {}
+            lassign [Deck $group $members $corner $chosen $name] files names
+            foreach {file text} $files {
+                ::pumgy::write_file [file join $dir $file] $text
             }
-            ::pumgy::write_file $deck $text
-            lappend runs [list $deck $dir $names]
-            lappend jobs [list $kind $corner $dir]
+            lappend runs [list [file join $dir [lindex $files 0]] $dir $names]
+            lappend jobs [list $group $members $corner $dir]
         }
     }
-    set results [::pumgy::spice::run_all ${-jobs} $runs]
+
+    # The mismatch runs take longest, so they start first.
+    set order [lsort -integer -index 1 [lmap job $jobs index [Indices $jobs] {
+        list $index [expr {[lindex $job 0] eq "mismatch" ? 0 : [lindex $job 0] eq "inverter" ? 1 : 2}]
+    }]]
+    set started [::pumgy::spice::run_all ${-jobs} [lmap entry $order {lindex $runs [lindex $entry 0]}]]
+    set results [lrepeat [llength $jobs] {}]
+    foreach entry $order values $started {
+        lset results [lindex $entry 0] $values
+    }
 
     # read every run before writing any table
     set tables {}
     foreach job $jobs values $results {
-        lassign $job kind corner dir
-        if {$kind eq "inverter"} {
-            set rows [InverterRows $corner $chosen $values]
-        } else {
-            set rows [DeviceRows $kind $corner $chosen $dir]
+        lassign $job group members corner dir
+        foreach kind $members {
+            set rows [Rows $kind $corner $chosen $values $dir]
+            lappend tables [file join ${-out} ${kind}_[dict get $corner name].tsv] [Text $kind $corner $rows]
         }
-        lappend tables [file join ${-out} ${kind}_[dict get $corner name].tsv] [Text $kind $corner $rows]
     }
     set paths {}
     foreach {path text} $tables {
@@ -143,6 +192,65 @@ proc ::pumgy::tables::generate {args} {
         lappend paths $path
     }
     return $paths
+}
+
+proc ::pumgy::tables::Indices {values} {
+    set indices {}
+    for {set index 0} {$index < [llength $values]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# The runs of a corner: a group and its kinds. The switch, capacitor and
+# resistor tables are small and share one run, named kit.
+proc ::pumgy::tables::Groups {kinds} {
+    set groups {}
+    set kit {}
+    foreach kind $kinds {
+        if {$kind in {switch capacitor resistor}} {
+            if {$kit eq ""} {
+                lappend groups kit {}
+            }
+            lappend kit $kind
+        } else {
+            lappend groups $kind $kind
+        }
+    }
+    set at [lsearch -exact $groups kit]
+    if {$at >= 0} {
+        lset groups $at+1 $kit
+    }
+    return $groups
+}
+
+# The files of one run, the deck first, and the names of the values it prints
+proc ::pumgy::tables::Deck {group kinds corner lengths name} {
+    switch -- $group {
+        inverter {
+            return [list [list $name.sp [InverterDeck $corner $lengths ${name}_small.cir] \
+                ${name}_small.cir [SmallSignalDeck $corner $lengths]] [InverterNames $lengths]]
+        }
+        kit {
+            return [KitDeck $kinds $corner $lengths $name]
+        }
+        mismatch {
+            return [list [list $name.sp [MismatchDeck $corner $lengths]] {}]
+        }
+    }
+    list [list $name.sp [DeviceDeck $group $corner $lengths]] {}
+}
+
+# The rows of one table from its run
+proc ::pumgy::tables::Rows {kind corner lengths values dir} {
+    switch -- $kind {
+        inverter { return [InverterRows $corner $lengths $values [SmallSignal $dir $lengths]] }
+        switch { return [SwitchRows $corner $lengths $values $dir] }
+        capacitor { return [CapacitorRows $corner $values] }
+        resistor { return [ResistorRows $corner $values] }
+        mismatch { return [MismatchRows $corner $lengths $dir] }
+    }
+    DeviceRows $kind $corner $lengths $dir
 }
 
 # in their first order
@@ -157,9 +265,9 @@ proc ::pumgy::tables::Unique {values} {
 }
 
 proc ::pumgy::tables::CheckKind {kind} {
-    variable devices
-    if {$kind ni [concat $devices inverter]} {
-        return -code error "tables: device $kind is unknown, expected one of: [join $devices {, }] or inverter"
+    variable kinds
+    if {$kind ni $kinds} {
+        return -code error "tables: kind $kind is unknown, expected one of: [join [lrange $kinds 0 end-1] {, }] or [lindex $kinds end]"
     }
 }
 
@@ -316,10 +424,12 @@ proc ::pumgy::tables::ReadData {path names scale} {
 
 # inverter at its trip point
 
-proc ::pumgy::tables::InverterDeck {corner lengths} {
+proc ::pumgy::tables::InverterDeck {corner lengths small} {
     variable rails
     variable inverter_widths
+    variable inverter_fingers
     variable inverter_deck
+    variable frequency
     set nmos [Model nfet_01v8_lvt]
     set pmos [Model pfet_01v8_lvt]
     set count [llength $lengths]
@@ -329,8 +439,8 @@ proc ::pumgy::tables::InverterDeck {corner lengths} {
     foreach length $lengths {
         incr index
         lappend inverters "vdd$index rail$index 0 [lindex $rails end]" "v$index n$index t 0" \
-            "xn$index n$index n$index 0 0 $nmos w=[dict get $inverter_widths n] l=$length nf=1" \
-            "xp$index n$index n$index rail$index rail$index $pmos w=[dict get $inverter_widths p] l=$length nf=1"
+            "xn$index n$index n$index 0 0 $nmos w=[dict get $inverter_widths n] l=$length nf=$inverter_fingers" \
+            "xp$index n$index n$index rail$index rail$index $pmos w=[dict get $inverter_widths p] l=$length nf=$inverter_fingers"
     }
 
     # Per rail: a sweep of t finds each trip point, then every inverter is
@@ -360,9 +470,91 @@ proc ::pumgy::tables::InverterDeck {corner lengths} {
                 "print vtrip_$suffix idd_$suffix gm_$suffix gds_$suffix left_$suffix"
         }
     }
+
+    # Per rail: every copy held at the trip point of its length, an
+    # operating point for the levels of the pairs' floating rails, and one AC
+    # point, whose source currents and rail voltages go to a data file
+    set small_lines {"set wr_singlescale" "set wr_vecnames"}
+    set step 0
+    foreach rail $rails {
+        incr step
+        lappend small_lines "* rail $rail V" "alter vdd dc = $rail"
+        for {set index 1} {$index <= $count} {incr index} {
+            foreach source [SmallSources] {
+                lappend small_lines "alter $source$index dc = op$step.vtrip_${index}_$step"
+            }
+        }
+        lappend small_lines op
+        for {set index 1} {$index <= $count} {incr index} {
+            set suffix ${index}_$step
+            lappend small_lines "let top_$suffix = v(topc$index)" "let bottom_$suffix = v(botc$index)" \
+                "print top_$suffix bottom_$suffix"
+        }
+        lappend small_lines "ac lin 1 $frequency $frequency" "wrdata small$step.dat [join [SmallVectors $lengths]]"
+    }
     ::pumgy::spice::fill $inverter_deck [dict create \
         TITLE "inverters of $nmos W [dict get $inverter_widths n] um and $pmos W [dict get $inverter_widths p] um at [Describe $corner], held at their trip points over the rail" \
-        MODELS [::pumgy::spice::models $corner] INVERTERS [join $inverters \n] RAILS [join $lines \n]]
+        MODELS [::pumgy::spice::models $corner] INVERTERS [join $inverters \n] RAILS [join $lines \n] \
+        SMALL $small AC [join $small_lines \n]]
+}
+
+proc ::pumgy::tables::SmallSignalDeck {corner lengths} {
+    variable inverter_widths
+    variable inverter_fingers
+    variable pair_drive
+    variable small_signal_deck
+    set nmos [Model nfet_01v8_lvt]
+    set pmos [Model pfet_01v8_lvt]
+    set wn [dict get $inverter_widths n]
+    set wp [dict get $inverter_widths p]
+    lassign [PairSwitches] header footer
+
+    set copies {}
+    set index 0
+    foreach length $lengths {
+        incr index
+        set size "l=$length nf=$inverter_fingers"
+        lappend copies "* L $length um" \
+            "vga$index ga$index 0 0 ac 1" "voa$index oa$index 0 0" \
+            "xna$index oa$index ga$index 0 0 $nmos w=$wn $size" \
+            "xpa$index oa$index ga$index rail rail $pmos w=$wp $size" \
+            "vgb$index gb$index 0 0" "vob$index ob$index 0 0 ac 1" \
+            "xnb$index ob$index gb$index 0 0 $nmos w=$wn $size" \
+            "xpb$index ob$index gb$index rail rail $pmos w=$wp $size"
+
+        # A and B of a pair are driven in antiphase, so that the shared
+        # rails stay at AC ground as in a disabled unit's half circuit.
+        foreach pair {c d} input [list $pair_drive ""] output [list "" $pair_drive] {
+            foreach side {a b} sign {"" -} {
+                set name $pair$side$index
+                lappend copies [string trimright "vg$name g$name 0 0 [expr {$input eq "" ? "" : "ac $sign$input"}]"] \
+                    [string trimright "vo$name o$name 0 0 [expr {$output eq "" ? "" : "ac $sign$output"}]"] \
+                    "xn$name o$name g$name bot$pair$index 0 $nmos w=$wn $size" \
+                    "xp$name o$name g$name top$pair$index rail $pmos w=$wp $size"
+            }
+            lappend copies "xf$pair$index bot$pair$index 0 0 0 $nmos $footer" \
+                "xh$pair$index top$pair$index supply rail rail $pmos $header"
+        }
+    }
+    ::pumgy::spice::fill $small_signal_deck [dict create \
+        TITLE "small-signal copies of the inverters at [Describe $corner], on and in disabled pairs" \
+        MODELS [::pumgy::spice::models $corner] SUPPLY [dict get $corner vdd] COPIES [join $copies \n]]
+}
+
+# Instance sizes of the header and footer that a disabled pair shares, in
+# the fingers of the inverter's own devices
+proc ::pumgy::tables::PairSwitches {} {
+    variable inverter_widths
+    variable inverter_fingers
+    variable enable_switch
+    set sizes {}
+    foreach switch {header footer} side {p n} {
+        set finger [expr {[dict get $inverter_widths $side] / double($inverter_fingers)}]
+        set width [expr {2 * [dict get $enable_switch $switch]}]
+        set fingers [expr {round($width / $finger)}]
+        lappend sizes "w=[Show $width] l=[dict get $enable_switch l] nf=$fingers"
+    }
+    return $sizes
 }
 
 proc ::pumgy::tables::InverterNames {lengths} {
@@ -370,7 +562,7 @@ proc ::pumgy::tables::InverterNames {lengths} {
     set names {}
     for {set index 1} {$index <= [llength $lengths]} {incr index} {
         for {set step 1} {$step <= [llength $rails]} {incr step} {
-            foreach figure {vtrip idd gm gds left} {
+            foreach figure {vtrip idd gm gds left top bottom} {
                 lappend names ${figure}_${index}_$step
             }
         }
@@ -378,7 +570,72 @@ proc ::pumgy::tables::InverterNames {lengths} {
     return $names
 }
 
-proc ::pumgy::tables::InverterRows {corner lengths values} {
+# the sources of the copies, held at the trip point
+proc ::pumgy::tables::SmallSources {} {
+    return {vga voa vgb vob vgca voca vgcb vocb vgda voda vgdb vodb}
+}
+
+# The vectors of the data files per length: the currents of the driven and
+# held sources of the on copies and of A in each pair, then the pairs' rails
+proc ::pumgy::tables::SmallVectors {lengths} {
+    set vectors {}
+    for {set index 1} {$index <= [llength $lengths]} {incr index} {
+        foreach source {vga voa vgb vob vgca voca vgda voda} {
+            lappend vectors i($source$index)
+        }
+        foreach node {topc botc topd botd} {
+            lappend vectors v($node$index)
+        }
+    }
+    return $vectors
+}
+
+# The small-signal figures (F and S) of every length and rail, keyed by
+# INDEX_STEP, and the largest AC voltage on a pair's shared rails per volt
+# of drive. Each complex vector takes two columns, the current into a port
+# is -i(source), and a pair's y is A's current over A's drive.
+proc ::pumgy::tables::SmallSignal {dir lengths} {
+    variable rails
+    variable frequency
+    variable pair_drive
+    set vectors [SmallVectors $lengths]
+    set per_length [expr {[llength $vectors] / [llength $lengths]}]
+    set columns {}
+    foreach vector $vectors {
+        lappend columns $vector $vector
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set small [dict create]
+    for {set step 1} {$step <= [llength $rails]} {incr step} {
+        set line [lindex [ReadData [file join $dir small$step.dat] $columns [list $frequency]] 0]
+        for {set index 1} {$index <= [llength $lengths]} {incr index} {
+            set first [expr {2 * $per_length * ($index - 1) + 1}]
+            set values [lrange $line $first [expr {$first + 2 * $per_length - 1}]]
+            set y {}
+            foreach {real imaginary} [lrange $values 0 7] {
+                lappend y [expr {-$real}] [expr {-$imaginary}]
+            }
+            foreach {real imaginary} [lrange $values 8 15] {
+                lappend y [expr {-$real / $pair_drive}] [expr {-$imaginary / $pair_drive}]
+            }
+            set swing 0.0
+            foreach {real imaginary} [lrange $values 16 23] {
+                set swing [expr {max($swing, hypot($real, $imaginary) / $pair_drive)}]
+            }
+            lassign $y g11 b11 g21 b21 g12 b12 g22 b22 g11off b11off g21off b21off g12off b12off g22off b22off
+            set figures [dict create c11 [expr {$b11 / $omega}] c12 [expr {$b12 / $omega}] \
+                c21 [expr {$b21 / $omega}] c22 [expr {$b22 / $omega}] gmac $g21 gdsac $g22 swing $swing]
+            foreach port {11 12 21 22} {
+                dict set figures g${port}off [set g${port}off]
+                dict set figures c${port}off [expr {[set b${port}off] / $omega}]
+            }
+            dict set small ${index}_$step $figures
+        }
+    }
+    return $small
+}
+
+proc ::pumgy::tables::InverterRows {corner lengths values small} {
     variable rails
     set rows {}
     set index 0
@@ -388,7 +645,7 @@ proc ::pumgy::tables::InverterRows {corner lengths values} {
         foreach rail $rails {
             incr step
             set point "tables: inverter at [dict get $corner name] L $length um VDD $rail V"
-            foreach figure {vtrip idd gm gds left} {
+            foreach figure {vtrip idd gm gds left top bottom} {
                 set name ${figure}_${index}_$step
                 if {![dict exists $values $name]} {
                     return -code error "$point: the run gave no value $name"
@@ -406,8 +663,43 @@ proc ::pumgy::tables::InverterRows {corner lengths values} {
             if {abs($left) > 1e-3 * $idd} {
                 return -code error "$point: output current $left A at the trip point, over 0.1 % of the supply current $idd A"
             }
+
+            # Leakage sets the floating rails of the disabled pair, which
+            # must settle in order between ground and the rail.
+            if {!(0 < $bottom && $bottom < $top && $top < $rail)} {
+                return -code error "$point: the disabled pair's rails settle at vtop $top V and vbot $bottom V, not in order between 0 V and the rail"
+            }
+
+            if {![dict exists $small ${index}_$step]} {
+                return -code error "$point: the run gave no small-signal figures"
+            }
+            dict with small ${index}_$step {}
+            # the antiphase drive holds the pair's rails at AC ground
+            if {$swing > 1e-6} {
+                return -code error "$point: the disabled pair's rails swing by $swing V per volt of drive, over 1e-6"
+            }
+            if {$c11 <= 0 || $c22 <= 0 || $c11off <= 0 || $c22off <= 0} {
+                return -code error "$point: C11 $c11 F, C22 $c22 F, C11off $c11off F and C22off $c22off F must be positive"
+            }
+            # gate-drain coupling makes C12 and C21 negative
+            if {$c12 >= 0 || $c21 >= 0 || $c12off >= 0 || $c21off >= 0} {
+                return -code error "$point: C12 $c12 F, C21 $c21 F, C12off $c12off F and C21off $c21off F must be negative"
+            }
+            if {$g11off <= 0 || $g22off <= 0} {
+                return -code error "$point: G11off $g11off S and G22off $g22off S must be positive"
+            }
+            # The kit's source and drain resistances keep the terminal values
+            # within about 2 % of the model's; more means a copy off its trip point.
+            if {abs($gmac / $gm - 1) > 0.05 || abs($gdsac / $gds - 1) > 0.05} {
+                return -code error "$point: gmac $gmac S and gdsac $gdsac S are over 5 % from gm $gm S and gds $gds S"
+            }
             lappend rows [list $length $rail {*}[lmap value [list $vtrip [expr {$idd * 1e6}] \
-                [expr {$gm * 1e3}] [expr {$gds * 1e6}] [expr {$gm / $gds}]] {format %.6g $value}]]
+                [expr {$gm * 1e3}] [expr {$gds * 1e6}] [expr {$gm / $gds}] \
+                {*}[lmap capacitance [list $c11 $c12 $c21 $c22] {expr {$capacitance * 1e15}}] \
+                [expr {$gmac * 1e3}] [expr {$gdsac * 1e6}] \
+                {*}[concat {*}[lmap port {11 12 21 22} {
+                    list [expr {[set g${port}off] * 1e6}] [expr {[set c${port}off] * 1e15}]
+                }]]] {format %.6g $value}]]
         }
     }
     return $rows
@@ -420,12 +712,23 @@ proc ::pumgy::tables::Text {kind corner rows} {
     variable columns
     variable width
     variable inverter_widths
+    variable inverter_fingers
+    variable frequency
+    variable enable_switch
     set described [Describe $corner]
     switch -- $kind {
         inverter {
             set about "# inverter of [Model nfet_01v8_lvt] W [dict get $inverter_widths n] um and\
-                [Model pfet_01v8_lvt] W [dict get $inverter_widths p] um, one finger each, at $described;\
-                input tied to output at the trip point, gm and gds of both devices summed"
+                [Model pfet_01v8_lvt] W [dict get $inverter_widths p] um, $inverter_fingers fingers each, at $described;\
+                input tied to output at the trip point, gm and gds of both devices summed;\
+                C11 to gdsac from AC at [Show [expr {$frequency / 1e6}]] MHz with input (1) and output (2) held at the trip point,\
+                Cij = Im(yij)/omega, gmac = Re(y21), gdsac = Re(y22);\
+                G11off to C22off the same of inverter A of a disabled pair, A and B sharing their sources behind an off\
+                footer of W [Show [expr {2 * [dict get $enable_switch footer]}]] um and an off header of W [Show [expr {2 * [dict get $enable_switch header]}]] um\
+                (L [dict get $enable_switch l] um, gates at 0 V and [dict get $corner vdd] V), B driven in antiphase, Gij = Re(yij) in uS"
+        }
+        switch - capacitor - resistor - mismatch {
+            set about [About $kind $described]
         }
         pfet_01v8_lvt {
             set about "# [Model $kind] at $described, W $width um in one finger, body tied to source;\
@@ -462,14 +765,15 @@ proc ::pumgy::tables::path {table} {
     }
     set name [file rootname [file tail $path]]
     if {![regexp {^(.+)_((?:tt|ss|ff|sf|fs)_m?[0-9]+)$} $name -> kind corner]} {
-        return -code error "tables: $name is not a table name (DEVICE_CORNER or inverter_CORNER)"
+        return -code error "tables: $name is not a table name (KIND_CORNER)"
     }
     CheckKind $kind
     return [list $path $kind $corner]
 }
 
 # Reads a table once. A device table becomes a curve over VGS per length and
-# drain voltage, an inverter table a row per length and rail.
+# drain voltage; an inverter, switch or mismatch table a row per length and
+# rail or gate voltage; a capacitor or resistor table is read in kit_tables.
 proc ::pumgy::tables::Load {table} {
     variable cache
     variable columns
@@ -484,9 +788,9 @@ proc ::pumgy::tables::Load {table} {
     }
     set lines [split [::pumgy::read_file $path] \n]
 
-    set expected [dict get $columns $kind]
+    set expected [lrange [dict get $columns $kind] 0 end]
     set header {}
-    set groups [dict create]
+    set rows {}
     set number 0
     foreach line $lines {
         incr number
@@ -509,17 +813,32 @@ proc ::pumgy::tables::Load {table} {
                 return -code error "tables: $shown line $number: $column \"$field\" is not a number"
             }
         }
-        set fields [lmap field $fields {expr {double($field)}}]
-        dict lappend groups [lindex $fields 0] $fields
+        lappend rows [lmap field $fields {expr {double($field)}}]
     }
     if {$header eq ""} {
         return -code error "tables: $shown has no column header"
     }
-    if {[dict size $groups] == 0} {
+    if {[llength $rows] == 0} {
         return -code error "tables: $shown has no rows"
     }
+    switch -- $kind {
+        capacitor { set table [CapacitorData $shown $rows] }
+        resistor { set table [ResistorData $shown $rows] }
+        default { set table [Grid $shown $kind $header $rows] }
+    }
+    dict set table name $shown
+    dict set table kind $kind
+    dict set cache $key $table
+    return $table
+}
 
-    # a full grid, sorted, whatever the order of the rows
+# a full grid, sorted, whatever the order of the rows
+proc ::pumgy::tables::Grid {shown kind header rows} {
+    variable devices
+    set groups [dict create]
+    foreach row $rows {
+        dict lappend groups [lindex $row 0] $row
+    }
     lassign [lmap column [lrange $header 1 2] {regsub {\(.*\)$} $column ""}] second_name third_name
     set lengths [lsort -real [dict keys $groups]]
     set seconds {}
@@ -537,7 +856,7 @@ proc ::pumgy::tables::Load {table} {
         }
         foreach second $axis {
             set points [lsort -real -index 2 [dict get $byaxis $second]]
-            if {$kind eq "inverter" && [llength $points] > 1} {
+            if {$kind ni $devices && [llength $points] > 1} {
                 return -code error "tables: $shown: L [Show $length] um has [llength $points] rows at $second_name [Show $second]"
             }
             set previous {}
@@ -550,7 +869,7 @@ proc ::pumgy::tables::Load {table} {
             dict set curves $length $second $points
         }
     }
-    if {$kind ne "inverter"} {
+    if {$kind in $devices} {
         # every curve on the gate voltages of all the others
         set gates {}
         dict for {length byaxis} $curves {
@@ -572,10 +891,15 @@ proc ::pumgy::tables::Load {table} {
             }
         }
     }
-    set table [dict create name $shown kind $kind lengths $lengths seconds $seconds curves $curves \
-        axes [list $second_name $third_name]]
-    dict set cache $key $table
-    return $table
+    if {$kind eq "mismatch"} {
+        foreach row $rows {
+            set samples [lindex $row 2]
+            if {$samples != round($samples) || $samples < 2} {
+                return -code error "tables: $shown: L [Show [lindex $row 0]] um $second_name [Show [lindex $row 1]] has [Show $samples] samples, not a whole number of at least 2"
+            }
+        }
+    }
+    dict create lengths $lengths seconds $seconds curves $curves axes [list $second_name $third_name]
 }
 
 proc ::pumgy::tables::Show {value} {
@@ -591,9 +915,7 @@ proc ::pumgy::tables::Show {value} {
 # in any axis is refused.
 proc ::pumgy::tables::lookup {table figure args} {
     set data [Load $table]
-    if {[dict get $data kind] eq "inverter"} {
-        return -code error "tables: [dict get $data name] is an inverter table, see lookup_inverter"
-    }
+    Expect $data {nfet_01v8_lvt pfet_01v8_lvt}
     set column [Figure device $figure]
     set options [Options $args {-l -vds} {-vgs -gmid}]
     set where [dict get $data name]
@@ -615,25 +937,42 @@ proc ::pumgy::tables::lookup {table figure args} {
     return $value
 }
 
-# An inverter figure (vtrip, idd, gm, gds, gm/gds) at a length and rail,
-# linear between the bracketing table points.
+# An inverter figure (vtrip, idd, gm, gds, gm/gds, c11, c12, c21, c22,
+# gmac, gdsac, c11off, c22off) at a length and rail, linear between the
+# bracketing table points.
 proc ::pumgy::tables::lookup_inverter {table figure args} {
+    Across inverter $table $figure -rail VDD $args
+}
+
+# A figure of a table with one row per length and second axis, linear
+# between the bracketing table points
+proc ::pumgy::tables::Across {kind table figure option name arguments} {
     set data [Load $table]
-    if {[dict get $data kind] ne "inverter"} {
-        return -code error "tables: [dict get $data name] is a device table, see lookup"
-    }
-    set column [Figure inverter $figure]
-    set options [Options $args {-l -rail} {}]
+    Expect $data $kind
+    set column [Figure $kind $figure]
+    set options [Options $arguments [list -l $option] {}]
     set where [dict get $data name]
 
     set value 0.0
     foreach {length lweight} [Bracket $where L um [dict get $data lengths] [dict get $options -l]] {
-        foreach {rail rweight} [Bracket $where VDD V [dict get $data seconds] [dict get $options -rail]] {
-            set row [lindex [dict get $data curves $length $rail] 0]
-            set value [expr {$value + $lweight * $rweight * [lindex $row $column]}]
+        foreach {second weight} [Bracket $where $name V [dict get $data seconds] [dict get $options $option]] {
+            set row [lindex [dict get $data curves $length $second] 0]
+            set value [expr {$value + $lweight * $weight * [lindex $row $column]}]
         }
     }
     return $value
+}
+
+# Fails unless a table is of one of the kinds
+proc ::pumgy::tables::Expect {data kinds} {
+    variable readers
+    variable devices
+    set kind [dict get $data kind]
+    if {$kind in $kinds} {
+        return
+    }
+    set described [expr {$kind in $devices ? "a device" : [string match {[aeiou]*} $kind] ? "an $kind" : "a $kind"}]
+    return -code error "tables: [dict get $data name] is $described table, see [dict get $readers $kind]"
 }
 
 proc ::pumgy::tables::Figure {kind figure} {
@@ -752,12 +1091,13 @@ proc ::pumgy::tables::AlongGmId {where curve points column gmid} {
 # gm/ID against ID/W and gm/gds against gm/ID, one curve per length at one
 # drain voltage, side by side in one PNG drawn by gnuplot
 proc ::pumgy::tables::plot {table out drain} {
+    variable devices
     variable columns
     variable width
     set data [Load $table]
     set kind [dict get $data kind]
-    if {$kind eq "inverter"} {
-        return -code error "tables: [dict get $data name] is an inverter table, only device tables are plotted"
+    if {$kind ni $devices} {
+        return -code error "tables: [dict get $data name] is not a device table, only device tables are plotted"
     }
     if {![::pumgy::spice::OnPath gnuplot]} {
         return -code error "tables: gnuplot is not on the PATH (Debian package gnuplot-nox)"
