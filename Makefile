@@ -8,9 +8,17 @@ PACKAGE = bin/pumgy $(wildcard lib/pumgy/*.tcl)
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout views test pending signoff check clean
+.PHONY: all netlists layout views test pending signoff check clean design
 
-all: netlists layout
+all: design netlists layout
+
+# The sizer's design file from the committed tables, beside the committed one
+# that the netlists and layouts are drawn from; signoff compares the two
+design: build/design/notch.tcl
+
+build/design/notch.tcl: $(PACKAGE) $(wildcard tests/cases/tables/*.tsv) signoff/notch.limits.toml
+	@mkdir -p build/design
+	bin/pumgy size -out $@ > build/design/sizing.txt
 
 netlists: $(NETLISTS)
 
@@ -39,8 +47,11 @@ tables:
 plots:
 	bin/pumgy plots
 
-# Refresh the committed netlists after a change of the design file
-views: netlists
+# Refresh the committed design file and netlists after a change of the sizer
+# or the tables
+views: design
+	cp build/design/notch.tcl $(DESIGN)
+	$(MAKE) netlists
 	cp $(NETLISTS) cells/
 
 test:
@@ -55,7 +66,7 @@ signoff:
 
 # Everything from source, then the tests and the whole sign-off
 check:
-	rm -rf build/cells build/gds
+	rm -rf build/cells build/gds build/design
 	$(MAKE) all
 	$(MAKE) test
 	$(MAKE) pending

@@ -71,3 +71,56 @@ proc ::pumgy::corners::find {corners name} {
     }
     return -code error "corners: no corner named $name, expected one of: [lmap c $corners {dict get $c name}]"
 }
+
+# The bounds of the specification's rows: a dict of row name to its min and
+# max, where given. Other keys of a [[spec]] table are passed over, but every
+# line in one must still read as key = value, and a bound must be a number.
+proc ::pumgy::corners::rows {path} {
+    set shown [::pumgy::display $path]
+    if {[catch {::pumgy::read_file $path} text]} {
+        return -code error "corners: $text"
+    }
+    set rows [dict create]
+    set current {}
+    set inside 0
+    set number 0
+    foreach line [concat [split $text \n] {{[end]}}] {
+        incr number
+        set text [string trim [regsub {#[^"]*$} $line ""]]
+        if {$text eq ""} continue
+        if {[string match {\[*} $text]} {
+            if {$inside} {
+                if {![dict exists $current name]} {
+                    return -code error "corners: $shown: a row has no name"
+                }
+                set name [dict get $current name]
+                if {[dict exists $rows $name]} {
+                    return -code error "corners: $shown: row $name is given twice"
+                }
+                dict set rows $name [dict remove $current name]
+            }
+            set inside [expr {$text eq {[[spec]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $text -> key value]} {
+            return -code error "corners: $shown line $number: cannot read \"$text\""
+        }
+        switch -- $key {
+            name {
+                if {![regexp {^"([A-Za-z0-9_]+)"$} $value -> value]} {
+                    return -code error "corners: $shown line $number: row name $value is not a quoted name"
+                }
+                dict set current name $value
+            }
+            min - max {
+                if {![string is double -strict $value]} {
+                    return -code error "corners: $shown line $number: $key value $value is not a number"
+                }
+                dict set current $key $value
+            }
+        }
+    }
+    return $rows
+}

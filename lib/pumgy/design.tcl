@@ -5,7 +5,13 @@ namespace eval ::pumgy::design {
     variable models {
         nmos sky130_fd_pr__nfet_01v8_lvt
         pmos sky130_fd_pr__pfet_01v8_lvt
+        mim sky130_fd_pr__cap_mim_m3_1
     }
+    # the MiM model is needed only with a notch section
+    variable optional_models {mim}
+    # cap_mim_m3_1 units in um, as the kit's generator draws them
+    variable mim_min 2.0
+    variable mim_max 30.0
     # The kit allows a shorter nfet_01v8_lvt, but pfet_01v8_lvt has no model
     # below 0.35 um, so both devices keep this minimum.
     variable min_length 0.35
@@ -24,7 +30,7 @@ namespace eval ::pumgy::design {
         gm_unit {{inv1 inv2} {inv3 inv6} {inv4 inv5}}
     }
 
-    variable usage {kit NAME supply VOLTS device {ROLE MODEL} cell {NAME BODY}}
+    variable usage {kit NAME supply VOLTS device {ROLE MODEL} cell {NAME BODY} notch BODY regulation BODY}
     variable loaded
 }
 
@@ -65,7 +71,7 @@ proc ::pumgy::design::read {path} {
             if {[catch {$child eval $chunk} message options]} {
                 lassign [dict get $options -errorcode] class kind what command
                 if {"$class $kind $what" eq "TCL LOOKUP COMMAND"} {
-                    set message "unknown command $command, a design file has only kit, supply, device and cell"
+                    set message "unknown command $command, a design file has only kit, supply, device, cell, notch and regulation"
                 }
                 return -code error "design: $name line $start: [string map {\n { }} $message]"
             }
@@ -102,8 +108,8 @@ proc ::pumgy::design::Command {command args} {
         }
         device {
             lassign $args role model
-            if {$role ni {nmos pmos}} {
-                error "device role $role is unknown, expected nmos or pmos"
+            if {$role ni {nmos pmos mim}} {
+                error "device role $role is unknown, expected nmos, pmos or mim"
             }
             if {[dict exists $loaded devices $role]} {
                 error "device $role given twice"
@@ -116,6 +122,12 @@ proc ::pumgy::design::Command {command args} {
                 error "cell $cell given twice"
             }
             dict set loaded cells $cell $body
+        }
+        notch - regulation {
+            if {[dict exists $loaded $command]} {
+                error "$command given twice"
+            }
+            dict set loaded $command [lindex $args 0]
         }
     }
     return
@@ -140,8 +152,12 @@ proc ::pumgy::design::Check {design} {
         error "supply $supply is not a positive number of volts"
     }
 
+    variable optional_models
     dict for {role wanted} $models {
         if {![dict exists $design devices $role]} {
+            if {$role in $optional_models && ![dict exists $design notch]} {
+                continue
+            }
             error "device $role is missing"
         }
         set model [dict get $design devices $role]
@@ -166,7 +182,124 @@ proc ::pumgy::design::Check {design} {
         }
         dict set checked $cell [CheckCell $cell [dict get $design cells $cell]]
     }
-    return [dict create kit $kit supply $supply devices [dict get $design devices] cells $checked]
+    set result [dict create kit $kit supply $supply devices [dict get $design devices] cells $checked]
+    if {[dict exists $design notch]} {
+        dict set result notch [CheckNotch [dict get $design notch]]
+    }
+    if {[dict exists $design regulation]} {
+        dict set result regulation [CheckRegulation [dict get $design regulation] $supply]
+    }
+    return $result
+}
+
+# Word structure and capacitors: unit counts, Cnotch per pin and the bank
+# per half in MiM units, the bank's bits from the least with their switches
+proc ::pumgy::design::CheckNotch {body} {
+    IsDict notch $body
+    Keys notch $body {gm1 gm2 cnotch cgyr}
+    foreach key {gm1 gm2} {
+        Count "notch $key" [dict get $body $key]
+    }
+    set cnotch [dict get $body cnotch]
+    IsDict "notch cnotch" $cnotch
+    Keys "notch cnotch" $cnotch {count w l}
+    Count "notch cnotch count" [dict get $cnotch count]
+    MimSide "notch cnotch" $cnotch
+    set cgyr [dict get $body cgyr]
+    IsDict "notch cgyr" $cgyr
+    Keys "notch cgyr" $cgyr {w l bits}
+    MimSide "notch cgyr" $cgyr
+    set bits [dict get $cgyr bits]
+    if {[llength $bits] == 0} {
+        error "notch cgyr has no bits"
+    }
+    set checked {}
+    set index 0
+    foreach bit $bits {
+        set where "notch cgyr bit $index"
+        IsDict $where $bit
+        Keys $where $bit {units switch}
+        Count "$where units" [dict get $bit units]
+        lappend checked [dict create units [dict get $bit units] \
+            switch [CheckSize "$where switch" [dict get $bit switch] {}]]
+        incr index
+    }
+    dict create gm1 [dict get $body gm1] gm2 [dict get $body gm2] \
+        cnotch [dict create count [dict get $cnotch count] w [dict get $cnotch w] l [dict get $cnotch l]] \
+        cgyr [dict create w [dict get $cgyr w] l [dict get $cgyr l] bits $checked]
+}
+
+# The gm target of one unit (mS) and the rail vddg (V) that the sizer
+# predicts per corner, and the regulator's pass device
+proc ::pumgy::design::CheckRegulation {body supply} {
+    IsDict regulation $body
+    Keys regulation $body {gm_ms vddg_v pass}
+    foreach key {gm_ms vddg_v} {
+        set values [dict get $body $key]
+        IsDict "regulation $key" $values
+        if {[dict size $values] == 0} {
+            error "regulation $key names no corner"
+        }
+        dict for {corner value} $values {
+            if {![IsNumber $value] || $value <= 0} {
+                error "regulation $key $corner: $value is not a positive number"
+            }
+            if {$key eq "vddg_v" && $value > $supply} {
+                error "regulation vddg_v $corner: $value V is above the supply of $supply V"
+            }
+        }
+    }
+    if {[lsort [dict keys [dict get $body gm_ms]]] ne [lsort [dict keys [dict get $body vddg_v]]]} {
+        error "regulation gm_ms and vddg_v name different corners"
+    }
+    dict create gm_ms [dict get $body gm_ms] vddg_v [dict get $body vddg_v] \
+        pass [CheckSize "regulation pass" [dict get $body pass] {}]
+}
+
+# every key of a section, and only those
+proc ::pumgy::design::Keys {where body keys} {
+    foreach key [dict keys $body] {
+        if {$key ni $keys} {
+            error "$where: key $key is unknown, expected $keys"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $body $key]} {
+            error "$where: $key is missing"
+        }
+    }
+}
+
+proc ::pumgy::design::Count {where value} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "$where $value is not a positive integer"
+    }
+}
+
+proc ::pumgy::design::MimSide {where body} {
+    variable mim_min
+    variable mim_max
+    foreach key {w l} {
+        set value [dict get $body $key]
+        if {![IsNumber $value] || $value < $mim_min || $value > $mim_max} {
+            error "$where: $key $value um is outside the MiM unit's $mim_min to $mim_max um"
+        }
+    }
+}
+
+# sections of the design that a generator needs
+proc ::pumgy::design::notch {design} {
+    if {![dict exists $design notch]} {
+        return -code error "design: [dict get $design file] has no notch section"
+    }
+    dict get $design notch
+}
+
+proc ::pumgy::design::regulation {design} {
+    if {![dict exists $design regulation]} {
+        return -code error "design: [dict get $design file] has no regulation section"
+    }
+    dict get $design regulation
 }
 
 proc ::pumgy::design::CheckCell {cell body} {
@@ -215,16 +348,7 @@ proc ::pumgy::design::CheckSize {where size pair} {
     variable min_width
 
     IsDict $where $size
-    foreach key [dict keys $size] {
-        if {$key ni {w l nf}} {
-            error "$where: key $key is unknown, expected w l nf"
-        }
-    }
-    foreach key {w l nf} {
-        if {![dict exists $size $key]} {
-            error "$where: $key is missing"
-        }
-    }
+    Keys $where $size {w l nf}
     dict with size {}
     foreach key {w l} {
         if {![IsNumber [set $key]]} {

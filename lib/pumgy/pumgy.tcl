@@ -54,5 +54,8 @@ source [file join $::pumgy::lib spice.tcl]
 source [file join $::pumgy::lib corners.tcl]
 source [file join $::pumgy::lib equations.tcl]
 source [file join $::pumgy::lib tables.tcl]
+source [file join $::pumgy::lib kit_tables.tcl]
+source [file join $::pumgy::lib gyrator.tcl]
+source [file join $::pumgy::lib sizer.tcl]
 
 package provide pumgy 0.1
