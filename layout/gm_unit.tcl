@@ -24,7 +24,9 @@ namespace eval gm_unit {
     variable bus_space 0.4
     variable bus_max 1.5
     variable rail_max 4.0
-    variable band_min 6.0
+    # A row's buses share at least this height, so that the rails of a row
+    # of narrow fingers stay wide enough for the switch drop
+    variable band_min 10.0
     variable chan_width 0.4
     variable chan_pitch 0.8
     variable strap_width 0.6
