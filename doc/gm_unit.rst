@@ -36,7 +36,7 @@ The inner rails vtop (header drain, pMOS sources) and vbot (footer drain, nMOS s
 Sizes
 -----
 
-The sizes are hand-set from the early budget of the plan ("PUMGY architecture", section "Early budget") and live in design/notch.tcl, from which bin/pumgy writes cells/gm_unit.spice and layout/gm_unit.tcl draws the layout. The sizer will replace them. Widths are per finger.
+The sizes come from the sizer (``bin/pumgy size``, doc/sizing.rst) and live in design/notch.tcl, from which bin/pumgy writes cells/gm_unit.spice and layout/gm_unit.tcl draws the layout. Every device is drawn in the fingers of the sizer's inverter table, 2.5 um for the nMOS and 5 um for the pMOS, because the kit bins its models by finger width.
 
 .. list-table::
    :header-rows: 1
@@ -49,44 +49,44 @@ The sizes are hand-set from the early budget of the plan ("PUMGY architecture", 
      - Reason
    * - INV1, INV2 nMOS
      - nfet_01v8_lvt
-     - 10
-     - 0.7
-     - 16
-     - The early gyrator study's 157 um case at L 0.7 um (eight units, 40 pF per half, 1.3 mA at ss -40 C), rounded to 16 fingers of 10 um. That study read Rgyr at half the port value. Corrected, the case gives 37.3 ohm, and with its gm held at the ss -40 C value at every corner this unit covers only 6 to 32 MHz and gives 38 to 52 ohm at Cg = Cn, so it misses both the rgyr row and the tuning range (design review, R3.0). The sizer resizes it.
+     - 2.5
+     - 0.5
+     - 24
+     - The sizer's unit of six table inverters, the size at which the rgyr, supply and area rows share their margins. L 0.5 um gives about 1.5 times the gm/gds of L 0.35 um at the regulated rails, and no L 0.7 um unit reaches both ends of the tuning range.
    * - INV1, INV2 pMOS
      - pfet_01v8_lvt
-     - 20
-     - 0.7
-     - 16
-     - Twice the nMOS width, as in the inverter of the committed trip-point tables, which at L 0.7 um and a 1.2 V rail trips at 542 mV at ss -40 C and 625 mV at ff 85 C (``bin/pumgy lookup inverter_ss_m40 vtrip -l 0.7 -rail 1.2``, and the same for inverter_ff_85).
+     - 5
+     - 0.5
+     - 24
+     - Twice the nMOS width, as in the table's inverter, which at L 0.5 um on a 1.2 V rail trips at 575 mV at ss -40 C and 660 mV at ff 85 C (``bin/pumgy lookup inverter_ss_m40 vtrip -l 0.5 -rail 1.2``, and the same for inverter_ff_85).
    * - INV3 to INV6 nMOS
      - nfet_01v8_lvt
-     - 10
-     - 0.7
-     - 8
-     - Half the transconductor, as in the study. INV4 and INV5 equal INV3 and INV6, so the loads cancel to the output conductance and show no negative conductance.
+     - 2.5
+     - 0.5
+     - 12
+     - Half the transconductor. INV4 and INV5 equal INV3 and INV6: a cross-coupled excess lowers Rgyr but amplifies the loads' mismatch into the 1 plus 1 word's Re Z, and the best candidate with an excess of 0.05 missed the 3-sigma low point (third review, R3.3).
    * - INV3 to INV6 pMOS
      - pfet_01v8_lvt
-     - 20
-     - 0.7
-     - 8
+     - 5
+     - 0.5
+     - 12
      - As above.
    * - header
      - pfet_01v8_lvt
-     - 10
+     - 5
      - 0.35
-     - 48
-     - Header and footer together drop at most 5 mV at ss -40 C, where the unit current falls by about 10 % for every 10 mV lost (design review, DR4).
+     - 67
+     - Header and footer together drop at most 5 mV at ss -40 C on the full rail, where the unit current falls by about 10 % for every 10 mV lost (design review, DR4). The sizer sizes their schematic drop with an allowance of 1.52 for the wiring, and splits the width between them as the root of their resistances.
    * - footer
      - nfet_01v8_lvt
-     - 10
+     - 2.5
      - 0.35
-     - 48
-     - As above. Each switch is split into two halves at the two ends of its row, and the halves share a column, so equal finger counts cost no width.
+     - 67
+     - As above. Each switch is split into two halves at the two ends of its row.
 
-L of 0.7 um for every inverter gives that inverter a gm/gds of 46.5 at ss -40 C and 42.6 to 54.1 over the seven corners on a 1.2 V rail (``bin/pumgy lookup inverter_CORNER gm/gds -l 0.7 -rail 1.2``), and was chosen to keep Gm2 long enough for the half-length fault of the plan (design review, DR9).
+The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (``signoff sim signoff/notch.toml unit --corner ss_m40 --schematic``) the unit draws 96.9 uA, and the header drops 2.09 mV and the footer 1.07 mV, 3.16 mV together. On the netlist extracted with wire resistance (``signoff sim signoff/notch.toml unit --corner ss_m40``, row unit_switch_drop) the drop from the vddg port to the middle of the inner rails is 4.13 mV at 91.8 uA. The wiring thus adds about 40 % to the switches' resistance. In the same fingers with bus bands of 6 um it added 89 %, so layout/gm_unit.tcl keeps every row's bus band at least 10 um high.
 
-The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (`signoff sim signoff/notch.toml unit --corner ss_m40 --schematic`) the unit draws 164 uA and the header drops 2.38 mV and the footer 0.58 mV, 2.96 mV together. On the netlist extracted with wire resistance, in `signoff run signoff/notch.toml` (row unit_switch_drop), the drop from the vddg port to the middle of the inner rails is 4.50 mV at 159 uA. The difference is the resistance of the wiring, about 1.5 mV, which is why the switches are larger than the schematic alone asks for. Runs of `signoff run signoff/notch.toml` with other finger counts in the design file (both switches alike) gave 5.50 mV at 36, 4.77 mV at 44 and 4.27 mV at 52 fingers.
+The first gm_unit, hand-set from the plan's early budget at L 0.7 um with 16 fingers of 10 um in INV1 and INV2, was replaced because it cannot meet the specification. The plan's corrected gyrator study holds its gm at the ss -40 C value at every corner and finds that 2 plus 6 such units cover only 6 to 32 MHz and give 38 to 52 ohm at Cg = Cn (third review, R3.0).
 
 Characterisation after extraction
 ---------------------------------

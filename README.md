@@ -8,10 +8,12 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 |---|---|
 | `make` | writes the netlists to build/cells and the layouts to build/gds from design/notch.tcl |
 | `make check` | the test command: rebuilds every netlist and layout from source, runs the tcltest suites, prints signoff/pending and runs `signoff run signoff/notch.toml` whole |
-| `make views` | copies the netlists just built over the committed ones in cells/ after a change of the design file |
+| `make views` | copies the sized design file and the netlists just built over the committed ones after a change of the sizer or the tables |
 | `make layout-check` | runs the project's layout check (guard rings, end dummies, common centroids) on the built gm_unit |
-| `make tables` | writes the device and trip-point inverter tables to tests/cases/tables from the kit's models, one ngspice job per core |
+| `make tables` | writes the device, inverter, switch, capacitor, resistor and mismatch tables to tests/cases/tables from the kit's models, one ngspice job per core |
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID per length from the device tables into build/plots (needs gnuplot) |
+| `bin/pumgy size` | sizes the notch for the specification's rows from the committed tables, prints the trade-off it explored and writes design/notch.tcl (options set another target; see `bin/pumgy help`) |
+| `make design` | runs the sizer into build/design/notch.tcl, which signoff compares with the committed design file |
 | `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
 | `bin/pumgy eq gyrator`, `bin/pumgy eq tia` | print the paper's equations for the gyrator and the TIA model as a table |
 
@@ -37,8 +39,8 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | Path | Contents |
 |---|---|
 | bin/pumgy | command front end |
-| lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners, device tables and equations |
-| design/notch.tcl | the design file, the one source of sizes |
+| lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners, kit tables, equations, the gyrator model and the sizer |
+| design/notch.tcl | the design file, the one source of sizes, written by `bin/pumgy size` |
 | cells/ | generated SPICE netlists, the schematics for LVS |
 | layout/ | Magic Tcl layout generators and the KLayout layout check |
 | benches/ | ngspice decks |
@@ -48,4 +50,4 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 
 ## Status
 
-The unit cell gm_unit is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The gm/ID, gm/gds and fT tables and the trip-point inverter table are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (sizer, regulator, Cgyr bank, the whole notch and its benches) is not built yet, and every specification row is open in signoff/pending.
+The sizer (doc/sizing.rst) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (the notch core and bank netlists, the regulator, the whole notch and its benches and layout) is not built yet, and every specification row is open in signoff/pending.
