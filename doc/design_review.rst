@@ -61,12 +61,12 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.
      - Both statistical rows share one bench, transients are short, word sweeps loop inside one ngspice run, and the spread fault is release-only.
-     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. With the unit bench at seven corners, the layout check and its faults, the tables and the equations it took 78 s on 8 cores and 137 s held to two cores (`taskset -c 0,1 bash .ci/run`), 80 s of which was the unit bench. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
+     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. With the unit bench at seven corners, the layout check and its faults, the tables and the equations it took 78 s on 8 cores and 137 s held to two cores (`taskset -c 0,1 bash .ci/run`), 80 s of which was the unit bench. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. With the sizer, the new tables and the sized gm_unit, .ci/run on a clean clone held to two cores took 485 s, of which the tests took 96 s and signoff's benches 373 s, most of it the unit and rail-load benches on the extracted unit at seven corners. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
 
 Second review: the rail regulator
 ---------------------------------
 
-A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers below come from the rail-load bench, benches/rail_load.sp, on the schematic of the first gm_unit (L 0.7 um, design/notch.tcl before the sizer), run with ``signoff sim signoff/notch.toml rail --corner CORNER --schematic`` at tt_27, ss_m40 and ff_85. In the bench an enabled gm_unit holds its four ports, tied together, at its own trip point, and a disabled gm_unit shares that node. Operating points at a rail of 0.9, 1.0 and 1.2 V and 10 mV either side of it give the slope of each unit's supply current over those 20 mV. That slope (g) is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held at the rail's trip point (gheld, a third unit whose ports a source holds) it is 1.57 to 1.76 times higher. A disabled unit's slope (goff) is its leakage, and the load of n1 + n2 enabled units out of N is (n1 + n2) g + (N - n1 - n2) goff. The same bench runs after extraction in `signoff run signoff/notch.toml` as the stretch rows unit_rail_load_* and unit_rail_leak_*.
+A second review of the plan, made by reading it, found two problems with the rail regulator. They are kept here as R2.1 and R2.2. The numbers below come from the rail-load bench, benches/rail_load.sp, on the schematic of the first gm_unit (L 0.7 um, the design file as it stood at commit 63ec38c, before the sizer), run with ``signoff sim signoff/notch.toml rail --corner CORNER --schematic`` at tt_27, ss_m40 and ff_85. In the bench an enabled gm_unit holds its four ports, tied together, at its own trip point, and a disabled gm_unit shares that node. Operating points at a rail of 0.9, 1.0 and 1.2 V and 10 mV either side of it give the slope of each unit's supply current over those 20 mV. That slope (g) is the conductance that one unit presents to vddg while its common mode follows the rail. With the common mode held at the rail's trip point (gheld, a third unit whose ports a source holds) it is 1.57 to 1.76 times higher. A disabled unit's slope (goff) is its leakage, and the load of n1 + n2 enabled units out of N is (n1 + n2) g + (N - n1 - n2) goff. The same bench runs after extraction in `signoff run signoff/notch.toml` as the stretch rows unit_rail_load_* and unit_rail_leak_*.
 
 .. list-table::
    :header-rows: 1

@@ -110,167 +110,233 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
    * - gm
      - 1.2 V
      - mS
-     - 7.92
-     - 4.37
-     - 9.76
-     - 1.77
-     - 7.24
-     - 8.09
-     - 12.1
+     - 4.36
+     - 2.53
+     - 5.26
+     - 0.995
+     - 3.85
+     - 4.7
+     - 6.59
 
    * - gm
      - 0.9 V
      - mS
-     - 1.32
-     - 0.22
-     - 3.06
-     - 0.055
-     - 1.53
-     - 0.745
-     - 5.09
+     - 0.793
+     - 0.139
+     - 1.75
+     - 0.0313
+     - 0.862
+     - 0.507
+     - 2.92
 
    * - go
      - 1.2 V
      - uS
-     - 282
-     - 166
-     - 368
-     - 75.6
-     - 260
-     - 287
-     - 515
-
-   * - go
-     - 0.9 V
-     - uS
-     - 62.6
-     - 11.4
-     - 133
-     - 2.58
-     - 70.4
-     - 38.5
+     - 220
+     - 127
+     - 295
+     - 53.6
+     - 196
      - 232
+     - 442
+
+   * - go
+     - 0.9 V
+     - uS
+     - 51.1
+     - 9.24
+     - 112
+     - 1.84
+     - 54.9
+     - 33.9
+     - 214
 
    * - supply current
      - 1.2 V
      - uA
-     - 1192
-     - 448
-     - 1905
-     - 159
-     - 1209
-     - 1000
-     - 2741
+     - 698
+     - 273
+     - 1.09e+03
+     - 91.8
+     - 676
+     - 628
+     - 1.6e+03
 
    * - supply current
      - 0.9 V
      - uA
-     - 134
-     - 16.6
-     - 399
-     - 3.69
-     - 179
-     - 62
-     - 765
-
-   * - header plus footer drop
-     - 1.2 V
-     - mV
-     - 34.3
-     - 11.7
-     - 59.3
-     - 4.5
-     - 40.2
-     - 24.5
-     - 80.8
-
-   * - header plus footer drop
-     - 0.9 V
-     - mV
-     - 5.19
-     - 0.627
-     - 16
-     - 0.17
-     - 7.99
-     - 2.04
-     - 28.1
-
-   * - header drop
-     - 1.2 V
-     - mV
-     - 25.4
-     - 8.83
-     - 43.1
-     - 3.46
-     - 29.4
-     - 18.4
-     - 58.4
-
-   * - header drop
-     - 0.9 V
-     - mV
-     - 4.19
-     - 0.522
-     - 12.6
-     - 0.146
-     - 6.41
-     - 1.67
-     - 21.9
-
-   * - footer drop
-     - 1.2 V
-     - mV
-     - 8.88
-     - 2.83
-     - 16.3
-     - 1.04
+     - 84.2
      - 10.8
-     - 6.09
-     - 22.5
+     - 241
+     - 2.13
+     - 104
+     - 43.7
+     - 470
+
+   * - header plus footer drop
+     - 1.2 V
+     - mV
+     - 32.5
+     - 11.2
+     - 56
+     - 4.13
+     - 37.5
+     - 23.8
+     - 76.8
+
+   * - header plus footer drop
+     - 0.9 V
+     - mV
+     - 5.15
+     - 0.627
+     - 15.5
+     - 0.152
+     - 7.56
+     - 2.2
+     - 27.6
+
+   * - header drop
+     - 1.2 V
+     - mV
+     - 19.7
+     - 7.09
+     - 32.8
+     - 2.67
+     - 22.2
+     - 15
+     - 44.8
+
+   * - header drop
+     - 0.9 V
+     - mV
+     - 3.62
+     - 0.467
+     - 10.4
+     - 0.119
+     - 5.22
+     - 1.59
+     - 18.3
+
+   * - footer drop
+     - 1.2 V
+     - mV
+     - 12.7
+     - 4.08
+     - 23.2
+     - 1.45
+     - 15.3
+     - 8.86
+     - 32.1
 
    * - footer drop
      - 0.9 V
      - mV
-     - 0.996
-     - 0.105
-     - 3.38
-     - 0.0242
-     - 1.59
-     - 0.376
-     - 6.21
+     - 1.52
+     - 0.16
+     - 5.05
+     - 0.0337
+     - 2.34
+     - 0.612
+     - 9.27
 
    * - output common mode
      - 1.2 V
      - mV
-     - 581
-     - 562
-     - 598
-     - 541
-     - 582
-     - 580
-     - 612
+     - 622
+     - 597
+     - 646
+     - 575
+     - 627
+     - 616
+     - 662
 
    * - output common mode
      - 0.9 V
      - mV
-     - 464
-     - 440
-     - 483
-     - 418
-     - 462
-     - 461
      - 500
+     - 472
+     - 523
+     - 447
+     - 501
+     - 494
+     - 542
 
-At the full rail gm spreads by 6.8 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. It shows how little gm is left at the cold slow corner once the rail drops. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C the extracted unit gives 7.92 mS where the schematic gives 8.51 mS (tests/unit_bench.test), and the drop grows from 24.0 mV to 34.3 mV. The drops at the regulated rail (up to 28 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have.
+   * - rail load, enabled
+     - 0.9 V
+     - mS
+     - 0.765
+     - 0.14
+     - 1.58
+     - 0.0319
+     - 0.825
+     - 0.498
+     - 2.5
 
-tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C. Its gm (8.5134 mS) agrees with the slope of a DC sweep of the differential input (8.5136 mS) and with the gm of INV1 from an operating point (8.5357 mS, the model's intrinsic value, before the kit's series resistance) within 1 %. Its go (319.1 uS) agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values (320.0 uS), the conductance that outp sees with the inputs at AC ground. Its header and footer drops (18.26 mV and 5.71 mV) agree with each switch's on-resistance, from a simulation of that switch alone, times the bench's supply current (18.05 mV and 5.68 mV) within 3 %. Its trip point (582.96 mV) equals that of the unit with its outputs free and its inputs following them.
+   * - rail load, enabled
+     - 1.0 V
+     - mS
+     - 1.51
+     - 0.424
+     - 2.4
+     - 0.115
+     - 1.47
+     - 1.25
+     - 3.35
+
+   * - rail load, enabled
+     - 1.2 V
+     - mS
+     - 3.57
+     - 2.27
+     - 4.08
+     - 0.951
+     - 3.14
+     - 3.92
+     - 4.86
+
+   * - rail load, disabled
+     - 0.9 V
+     - uS
+     - 0.00111
+     - 0.000125
+     - 0.0893
+     - 0.00012
+     - 0.00799
+     - 0.000146
+     - 1
+
+   * - rail load, disabled
+     - 1.0 V
+     - uS
+     - 0.0155
+     - 0.000136
+     - 0.874
+     - 0.000124
+     - 0.0789
+     - 0.000574
+     - 9.04
+
+   * - rail load, disabled
+     - 1.2 V
+     - uS
+     - 3.09
+     - 0.0111
+     - 54.9
+     - 0.000358
+     - 6.47
+     - 0.47
+     - 323
+
+At the full rail gm spreads by 6.6 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C on the full rail the extracted unit gives 4.36 mS where the schematic gives 4.60 mS (``signoff sim signoff/notch.toml unit --corner tt_27 --schematic``), and the drop grows from 25.2 mV to 32.5 mV. The drops at the regulated rail (up to 28 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have. The rail load rows come from benches/rail_load.sp, which the second review's cases R2.1 and R2.2 use (doc/design_review.rst).
+
+tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C, at the full rail and at the bench's regulated rail (its ``.param vreg``). Its gm agrees with the slope of a DC sweep of the differential input (4.5981 against 4.5981 mS at 1.2 V, 0.8042 against 0.8045 mS at 0.9 V) and with the gm of INV1 from an operating point, each to 1 %. Its go agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values, the conductance that outp sees with the inputs at AC ground. Its header and footer drops agree within 3 % with each switch's on-resistance, from a simulation of that switch alone at the same rail, times the bench's supply current. Its trip points equal those of the unit with its outputs free and its inputs following them, to 0.1 %.
 
 Layout
 ------
 
 layout/gm_unit.tcl draws the cell with the kit's Magic device generators. The nMOS devices form one row inside a p-tap guard ring and the pMOS devices one row inside an n-tap guard ring in the n-well. From left to right each row holds a dummy, half of the switch, a dummy, the three pairs, a dummy, the other half of the switch and a dummy, so every row end has a dummy and every pair has a dummy of its own length beside it. Each pair is drawn as four segments in the order A B B A (INV1/INV2, INV3/INV6, INV4/INV5), so the two devices of a pair share their centroid.
 
-Source and drain strips drop onto horizontal metal 2 buses over each row, where the rails (vss, vbot, vtop, vddg) are three times as wide as the outputs. The gates are tied by metal 1 bars over the poly contacts and reach metal 1 buses in the channel between the rings through metal 2 jumpers. Metal 3 straps join the outputs of the two rows through the channel. Every port is labelled on metal 1 in the top cell, inp, inn, outp, outn, en and enb on the channel buses, vddg on the n-tap ring and vss on the p-tap ring. The generator also writes build/gds/gm_unit.layout.json beside the GDS, the rows, pairs and rings that it meant to draw.
+Source and drain strips drop onto horizontal metal 2 buses over each row, where the rails (vss, vbot, vtop, vddg) are three times as wide as the outputs. Each row's band of buses is at least 10 um high, even where the fingers are narrower, so that the rails stay wide enough for the switch drop. The gates are tied by metal 1 bars over the poly contacts and reach metal 1 buses in the channel between the rings through metal 2 jumpers. Metal 3 straps join the outputs of the two rows through the channel. Every port is labelled on metal 1 in the top cell, inp, inn, outp, outn, en and enb on the channel buses, vddg on the n-tap ring and vss on the p-tap ring. The generator also writes build/gds/gm_unit.layout.json beside the GDS, the rows, pairs and rings that it meant to draw.
 
 Results
 -------
@@ -289,9 +355,9 @@ From `signoff run signoff/notch.toml` on this design file, run by `make check`:
    * - Extraction
      - with wire resistance (parasitics = "rc")
    * - Area
-     - 4854 um2 (119.8 um by 40.5 um)
+     - 4395 um2
    * - Switch drop at ss -40 C, extracted
-     - 4.50 mV (at most 5 mV, row unit_switch_drop)
+     - 4.13 mV (at most 5 mV, row unit_switch_drop)
    * - Mismatch
      - not simulated; no row of gm_unit has samples
    * - Layout check (`make layout-check`)
