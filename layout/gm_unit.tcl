@@ -4,16 +4,17 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 source [file join $root layout lib.tcl]
+if {[catch {package require pumgy} message]} {
+    puts stderr "gm_unit layout: $message"
+    exit 1
+}
 
 namespace eval gm_unit {
     namespace import ::pumgy::draw::*
 
-    # Nets of each inverter: input, output
-    variable inverter_nets {
-        inv1 {inp outn} inv2 {inn outp} inv3 {outp outp}
-        inv4 {outp outn} inv5 {outn outp} inv6 {outn outn}
-    }
-    variable pairs {{inv1 inv2} {inv3 inv6} {inv4 inv5}}
+    # Nets of each inverter (input, output), pairs and ports, from the cells' description
+    variable inverter_nets [::pumgy::cells::inverter_nets gm_unit]
+    variable pairs [::pumgy::cells::pairs gm_unit]
 
     # Largest distance allowed between the gate centroids of a pair (um)
     variable centroid_tolerance 0.05
@@ -32,7 +33,7 @@ namespace eval gm_unit {
     variable strap_width 0.6
     variable jumper_width 0.3
     variable channel_nets {en inp inn outp outn enb}
-    variable ports {inp inn outp outn en enb vddg vss}
+    variable ports [::pumgy::cells::ports gm_unit]
 }
 
 # One segment: a device half, a switch or a dummy, with the nets of its strips and gate
@@ -442,7 +443,6 @@ proc gm_unit::describe {path rows} {
 }
 
 if {[catch {
-    package require pumgy
     set design_file [expr {[info exists env(PUMGY_DESIGN)] ? $env(PUMGY_DESIGN) : "design/notch.tcl"}]
     set gds_file [expr {[info exists env(PUMGY_GDS)] ? $env(PUMGY_GDS) : "build/gds/gm_unit.gds"}]
     gm_unit::draw [pumgy::design::read $design_file] $gds_file

@@ -17,18 +17,10 @@ namespace eval ::pumgy::design {
     variable min_length 0.35
     variable min_width 0.42
 
-    # entries of each cell and the sides they need
-    variable cells {
-        gm_unit {
-            inv1 {n p} inv2 {n p} inv3 {n p} inv4 {n p} inv5 {n p} inv6 {n p}
-            header {p} footer {n}
-        }
-    }
-    # The common-centroid layout splits every device of these pairs into two
-    # halves, so their finger counts must be even.
-    variable pairs {
-        gm_unit {{inv1 inv2} {inv3 inv6} {inv4 inv5}}
-    }
+    # entries of each cell and the sides they need, and its common-centroid
+    # pairs, from the cells' description
+    variable cells [dict create gm_unit [::pumgy::cells::entries gm_unit]]
+    variable pairs [dict create gm_unit [::pumgy::cells::pairs gm_unit]]
 
     variable usage {kit NAME supply VOLTS device {ROLE MODEL} cell {NAME BODY} notch BODY regulation BODY}
     variable loaded
@@ -196,7 +188,7 @@ proc ::pumgy::design::Check {design} {
 # per half in MiM units, the bank's bits from the least with their switches
 proc ::pumgy::design::CheckNotch {body} {
     IsDict notch $body
-    Keys notch $body {gm1 gm2 cnotch cgyr}
+    Keys notch $body {gm1 gm2 cnotch cgyr enable pulldown}
     foreach key {gm1 gm2} {
         Count "notch $key" [dict get $body $key]
     }
@@ -224,9 +216,15 @@ proc ::pumgy::design::CheckNotch {body} {
             switch [CheckSize "$where switch" [dict get $bit switch] {}]]
         incr index
     }
+    set enable [dict get $body enable]
+    IsDict "notch enable" $enable
+    Keys "notch enable" $enable {n p}
     dict create gm1 [dict get $body gm1] gm2 [dict get $body gm2] \
         cnotch [dict create count [dict get $cnotch count] w [dict get $cnotch w] l [dict get $cnotch l]] \
-        cgyr [dict create w [dict get $cgyr w] l [dict get $cgyr l] bits $checked]
+        cgyr [dict create w [dict get $cgyr w] l [dict get $cgyr l] bits $checked] \
+        enable [dict create n [CheckSize "notch enable n" [dict get $enable n] {}] \
+            p [CheckSize "notch enable p" [dict get $enable p] {}]] \
+        pulldown [CheckSize "notch pulldown" [dict get $body pulldown] {}]
 }
 
 # The gm target of one unit (mS) and the rail vddg (V) that the sizer

@@ -48,6 +48,7 @@ proc ::pumgy::read_file {path} {
     return $text
 }
 
+source [file join $::pumgy::lib cells.tcl]
 source [file join $::pumgy::lib design.tcl]
 source [file join $::pumgy::lib netlist.tcl]
 source [file join $::pumgy::lib spice.tcl]
