@@ -2,11 +2,12 @@
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = design/notch.tcl
-CELLS = gm_unit
+CELLS = gm_unit cgyr_bank notch_core
+DRAWN = gm_unit
 PACKAGE = bin/pumgy $(wildcard lib/pumgy/*.tcl)
 
-NETLISTS = $(CELLS:%=build/cells/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+NETLISTS = $(CELLS:%=build/cells/%.spice) build/benches/tia_model.sp
+LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists layout views test pending signoff check clean design
 
@@ -24,6 +25,10 @@ netlists: $(NETLISTS)
 
 build/cells/%.spice: $(DESIGN) $(PACKAGE)
 	bin/pumgy netlist -design $(DESIGN) -out build/cells $*
+
+# the TIA model that the benches load the notch with, from the equation module
+build/benches/tia_model.sp: $(PACKAGE)
+	bin/pumgy netlist -out build/benches tia_model
 
 layout: $(LAYOUTS)
 
@@ -52,7 +57,8 @@ plots:
 views: design
 	cp build/design/notch.tcl $(DESIGN)
 	$(MAKE) netlists
-	cp $(NETLISTS) cells/
+	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp build/benches/tia_model.sp benches/
 
 test:
 	tclsh tests/all.tcl
@@ -66,7 +72,7 @@ signoff:
 
 # Everything from source, then the tests and the whole sign-off
 check:
-	rm -rf build/cells build/gds build/design
+	rm -rf build/cells build/gds build/design build/benches
 	$(MAKE) all
 	$(MAKE) test
 	$(MAKE) pending

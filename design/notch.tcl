@@ -19,16 +19,19 @@ cell gm_unit {
 }
 
 # units of Gm1 and Gm2; Cnotch per pin and the Cgyr bank per half in MiM units of w by l um,
-# the bank's bits from the least, each with its series switch
+# the bank's bits from the least, each with its series switch; each unit's enable inverter
+# and the bank's off pull-downs
 notch {
     gm1 6
     gm2 12
     cnotch {count 14 w 30 l 30}
     cgyr {w 15.15 l 15.15 bits {
-        {units 1 switch {w 5 l 0.35 nf 2}}
-        {units 2 switch {w 5 l 0.35 nf 4}}
-        {units 4 switch {w 5 l 0.35 nf 7}}
+        {units 1 switch {w 2.5 l 0.35 nf 4}}
+        {units 2 switch {w 2.5 l 0.35 nf 7}}
+        {units 4 switch {w 2.5 l 0.35 nf 14}}
     }}
+    enable {n {w 1 l 0.35 nf 1} p {w 2 l 0.35 nf 1}}
+    pulldown {w 0.42 l 0.35 nf 1}
 }
 
 # gm of one unit that the regulator holds (mS) and the rail vddg (V) predicted at each corner,

@@ -58,7 +58,7 @@ namespace eval ::pumgy::sizer {
     variable spread_corners {ss_m40 tt_m40 ff_m40}
     # A bank switch is sized so that w R C is this at the top of the range.
     variable switch_phase 0.03
-    variable switch_finger 5.0
+    variable switch_finger 2.5
 
     # Layout estimate. MiM units of an array sit at their capm size plus the
     # kit generator's bottom-plate surround (0.2 um each side) and spacing
@@ -68,6 +68,12 @@ namespace eval ::pumgy::sizer {
     # least height of a device row's bus band, band_min of layout/gm_unit.tcl
     variable row_band 10.0
     variable cnotch_unit_max 30.0
+
+    # The inverter that makes each unit's header gate, and the off nMOS that
+    # leaks each bank switch node to vss: small devices whose sizes matter
+    # only for their leakage and capacitance
+    variable enable {n {w 1 l 0.35 nf 1} p {w 2 l 0.35 nf 1}}
+    variable pulldown {w 0.42 l 0.35 nf 1}
 
     # Regulator allowances, until its own step sizes it: a replica of a
     # quarter of the input pair, amplifier and reference bias, core area and
@@ -1496,7 +1502,8 @@ proc ::pumgy::sizer::design_text {result} {
     }
     lappend lines "\}" ""
     lappend lines "# units of Gm1 and Gm2; Cnotch per pin and the Cgyr bank per half in MiM units of w by l um," \
-        "# the bank's bits from the least, each with its series switch" "notch \{" \
+        "# the bank's bits from the least, each with its series switch; each unit's enable inverter" \
+        "# and the bank's off pull-downs" "notch \{" \
         "    gm1 [dict get $design gm1]" "    gm2 [dict get $design gm2]"
     set cnotch [dict get $design cnotch]
     lappend lines "    cnotch {count [dict get $cnotch count] w [Number [dict get $cnotch w]] l [Number [dict get $cnotch l]]}"
@@ -1508,7 +1515,10 @@ proc ::pumgy::sizer::design_text {result} {
         set switch [dict get $bit switch]
         lappend lines "        {units [dict get $bit units] switch {w [Number [dict get $switch w]] l [Number [dict get $switch l]] nf [dict get $switch nf]}}"
     }
-    lappend lines "    $close$close" $close ""
+    lappend lines "    $close$close"
+    variable enable
+    variable pulldown
+    lappend lines "    enable {n {[dict get $enable n]} p {[dict get $enable p]}}" "    pulldown {$pulldown}" $close ""
     set gm {}
     set vddg {}
     set current 0.0
