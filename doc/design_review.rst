@@ -41,7 +41,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - medium
      - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
      - The notch frequency is the lowest frequency at which Im Z crosses zero from negative to positive, now the specification's wording. The bench searches a bracket around the eq. (3) value, and a crossing on the bracket's edge fails the run.
-     - Step 5 builds the tuning bench for tune_low and tune_high. The transistor cross-check of the notch core in step 5 runs that word (the 1 by 1 word with the largest Cgyr word at ss -40 C, swept from 1 MHz to 1 GHz) and must report the series resonance, not the sweep's edge.
+     - The transistor cross-check of the notch core (tests/transistor.test, transistor-2.1) runs that word on the sized notch core: swept from 1 MHz to 1 GHz, its least ``|Z|`` (79 ohm) lies at the 1 GHz edge, and the bench reports the series resonance at 9.7 MHz. Step 5 builds the tuning bench for tune_low and tune_high on the same definition.
    * - DR7
      - high
      - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
@@ -106,7 +106,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
      - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
-     - The sizer (doc/sizing.rst) chose L 0.5 um units with 6 plus 12 words. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners (within 1.0 % and 2.1 %). Still to come: the transistor cross-check of the notch core with its MiM and bank at all seven corners (pumgy:crosscheck_transistor), and the tune_low, tune_high and rgyr rows on the schematic notch.
+     - The sizer (doc/sizing.rst) chose L 0.5 um units with 6 plus 12 words. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners (within 1.0 % and 2.1 %). The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test, doc/notch_core.rst) agrees with the sizer within 1.2 % in frequency and 3.9 % in Re Z. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
    * - R3.1
      - high
      - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.

@@ -14,7 +14,7 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID per length from the device tables into build/plots (needs gnuplot) |
 | `bin/pumgy size` | sizes the notch for the specification's rows from the committed tables, prints the trade-off it explored and writes design/notch.tcl (options set another target; see `bin/pumgy help`) |
 | `make design` | runs the sizer into build/design/notch.tcl, which signoff compares with the committed design file |
-| `bin/pumgy netlist` | writes cells/gm_unit.spice from design/notch.tcl |
+| `bin/pumgy netlist` | writes cells/gm_unit.spice, cells/cgyr_bank.spice and cells/notch_core.spice from design/notch.tcl (and with `-out benches tia_model` the benches' TIA load, benches/tia_model.sp) |
 | `bin/pumgy eq gyrator`, `bin/pumgy eq tia` | print the paper's equations for the gyrator and the TIA model as a table |
 
 `make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
@@ -41,13 +41,13 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | bin/pumgy | command front end |
 | lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners, kit tables, equations, the gyrator model and the sizer |
 | design/notch.tcl | the design file, the one source of sizes, written by `bin/pumgy size` |
-| cells/ | generated SPICE netlists, the schematics for LVS |
+| cells/ | generated SPICE netlists of gm_unit, cgyr_bank and notch_core, the schematics for LVS |
 | layout/ | Magic Tcl layout generators and the KLayout layout check |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks and templates, and the generated TIA model |
 | signoff/ | notch.toml, notch.limits.toml (copy of the specification) and pending |
 | doc/ | notes on gm_unit and the layout check, and the design review table |
 | tests/ | tcltest suites (tests/all.tcl), cases and planted faults |
 
 ## Status
 
-The sizer (doc/sizing.rst) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The rest of the plan (the notch core and bank netlists, the regulator, the whole notch and its benches and layout) is not built yet, and every specification row is open in signoff/pending.
+The sizer (doc/sizing.rst) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (doc/gm_unit.rst). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (doc/tables.rst), and the equations of the front-end paper are checked against ngspice AC on linear models (doc/equations.rst). The notch core and the Cgyr bank have their netlists, and the sizer's model agrees with ngspice AC on the transistor core within 1.2 % in frequency and 3.9 % in Re Z at every corner (doc/notch_core.rst). The rest of the plan (the regulator, the whole notch and its benches, the bank's and the notch's layout) is not built yet, and every specification row is open in signoff/pending.
