@@ -89,7 +89,7 @@ ID, gm, gds, Cgg and Vth are the model's operating-point values (``@m.x1.msky130
 Inverter tables
 ---------------
 
-Each file holds the inverter of the early budget, nfet_01v8_lvt of W 10 um and pfet_01v8_lvt of W 20 um, each in 4 fingers (2.5 and 5 um) and of equal L, at one corner (inverter_tt_27.tsv and so on). This is also the finger ratio of the gm_unit inverters. For every length of the device tables, the rail is swept from 0.6 to 1.2 V in steps of 50 mV. At each rail value the input is tied to the output and held where the output current is zero, which is the trip point.
+Each file holds the inverter of the early budget, nfet_01v8_lvt of W 10 um and pfet_01v8_lvt of W 20 um, each in 4 fingers (2.5 and 5 um) and of equal L, at one corner (inverter_tt_27.tsv and so on). This is also the finger ratio of the gm_unit inverters. Every transistor of the small-signal and switch decks carries the drain and source areas and perimeters of its fingers, as the kit's xschem symbols compute them and as the netlist writer gives them to the cells, because the kit's subcircuits default them to zero and would leave the junction capacitance out. For every length of the device tables, the rail is swept from 0.6 to 1.2 V in steps of 50 mV. At each rail value the input is tied to the output and held where the output current is zero, which is the trip point.
 
 In the deck every inverter has its input and output on one node, driven from a common node through its own zero-volt source. A 1 mV sweep of the common node finds each inverter's zero crossing, every inverter is then held at its own trip voltage through its source, and one operating point gives the figures. The generator fails if more than 0.1 % of the supply current is left at the output.
 
@@ -386,7 +386,7 @@ The small-signal figures of the inverter at a rail of 0.9 V come from ``bin/pumg
      - 40.5
      - -2.96
      - -10.8
-     - 8.04
+     - 11.5
      - 0.335
      - 3.88
      - 1.83
@@ -395,7 +395,7 @@ The small-signal figures of the inverter at a rail of 0.9 V come from ``bin/pumg
      - 70.3
      - -2.98
      - -16.9
-     - 7.98
+     - 11.4
      - 0.0888
      - 2.49
      - 1.72
@@ -404,25 +404,25 @@ The small-signal figures of the inverter at a rail of 0.9 V come from ``bin/pumg
      - 32.5
      - -2.84
      - -6.47
-     - 8.26
+     - 11.9
      - 0.0172
      - 7.19
-     - 1.90
+     - 1.9
    * - ss_m40
      - 0.7
      - 56.5
      - -2.85
      - -9.39
-     - 8.20
+     - 11.8
      - 0.00341
-     - 4.10
+     - 4.1
      - 1.76
    * - ff_85
      - 0.35
      - 54.4
      - -3.17
      - -17.6
-     - 7.85
+     - 11.1
      - 1.03
      - 1.61
      - 1.78
@@ -431,7 +431,7 @@ The small-signal figures of the inverter at a rail of 0.9 V come from ``bin/pumg
      - 94.6
      - -3.17
      - -28.6
-     - 7.78
+     - 11
      - 0.372
      - 1.19
      - 1.69
@@ -453,64 +453,64 @@ The disabled inverter at the same rail comes from the off figures of the same lo
      - C22off (fF)
    * - tt_27
      - 0.35
-     - 1.90e-07
+     - 1.9e-07
      - 24.4
-     - 2.57e-08
+     - 4.02e-08
      - -3.19
      - 0.000207
-     - -3.40
+     - -3.4
      - 0.00637
-     - 8.29
+     - 11.8
    * - tt_27
      - 0.7
-     - 7.10e-07
-     - 42.0
-     - 4.95e-08
+     - 7.1e-07
+     - 42
+     - 7.89e-08
      - -3.07
-     - 0.000213
+     - 0.000212
      - -3.88
      - 0.000111
-     - 8.07
+     - 11.5
    * - ss_m40
      - 0.35
      - 2.16e-07
      - 24.9
-     - 2.76e-08
+     - 4.36e-08
      - -2.84
-     - 3.56e-05
+     - 3.46e-05
      - -3.07
-     - 5.34e-06
-     - 8.26
+     - 5.31e-06
+     - 11.9
    * - ss_m40
      - 0.7
      - 8.03e-07
      - 43.1
-     - 5.52e-08
+     - 8.71e-08
      - -2.85
-     - 3.14e-05
+     - 3.04e-05
      - -3.38
-     - 2.99e-06
-     - 8.20
+     - 3.01e-06
+     - 11.8
    * - ff_85
      - 0.35
      - 1.61e-07
      - 26.6
-     - 3.57e-08
+     - 4.53e-08
      - -7.06
-     - 0.0377
-     - -5.20
+     - 0.0378
+     - -5.21
      - 3.02
-     - 12.1
+     - 15.3
    * - ff_85
      - 0.7
      - 6.29e-07
      - 43.8
-     - 5.15e-08
+     - 7.72e-08
      - -4.02
-     - 0.0466
-     - -5.64
+     - 0.0467
+     - -5.65
      - 0.0871
-     - 8.74
+     - 11.9
 
 Disabled, the devices of the inverter have at most about 0.3 V from gate to source, well under their threshold, so the gate sees little channel charge and C11off is 0.46 to 0.77 of C11 in this table. G22off follows the devices' leakage and is 470 to 790 times larger at ff_85 than at tt_27.
 
@@ -531,21 +531,21 @@ The switches at L 0.35 um come from ``bin/pumgy lookup switch_CORNER FIGURE -l 0
      - 3920
      - 6867
      - 11876
-     - 0.688
+     - 0.868
      - 0.173
    * - ss_m40
      - 1850
      - 3618
      - 7232
      - 16126
-     - 0.502
+     - 0.697
      - 0.0351
    * - ff_85
      - 2490
      - 4093
      - 6688
      - 10397
-     - 0.948
+     - 1.1
      - 0.346
 
 The fit of the MiM capacitor comes from ``bin/pumgy lookup capacitor_CORNER ca`` and ``bin/pumgy lookup capacitor_CORNER dw``, and the resistors from ``bin/pumgy lookup resistor_CORNER TYPE -w 0.69 -l L``. The kit's values for comparison are ca 2.00, 2.23 and 1.78 fF/um2 and dw 0.150, 0.245 and 0.055 um at the nominal, high and low capacitor corner.

@@ -95,8 +95,8 @@ proc ::pumgy::tables::SwitchPart {lengths} {
     set index 0
     foreach length $lengths {
         incr index
-        set size "w=$width l=$length nf=[dict get $switch_fingers n]"
-        set psize "w=$width l=$length nf=[dict get $switch_fingers p]"
+        set size "w=$width l=$length nf=[dict get $switch_fingers n] [::pumgy::netlist::junctions $width [dict get $switch_fingers n]]"
+        set psize "w=$width l=$length nf=[dict get $switch_fingers p] [::pumgy::netlist::junctions $width [dict get $switch_fingers p]]"
         lappend switches "vdn$index dn$index 0 [Show $drop]" "xn$index dn$index v 0 0 $nmos $size" \
             "vdp$index v dp$index [Show $drop]" "xp$index dp$index 0 v v $pmos $psize"
         lappend off "vcd$index cd$index 0 1u ac 1" "vcs$index cs$index 0 0" \

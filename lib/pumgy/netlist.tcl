@@ -42,7 +42,8 @@ proc ::pumgy::netlist::Parametric {design cell} {
                 lassign $nodes drain gate source body
                 set model [::pumgy::design::model $design $kind]
                 dict with size {}
-                lappend lines "$instance $drain $gate $source $body $model w=[Number [expr {$w * $nf}]] l=[Number $l] nf=$nf"
+                set width [expr {$w * $nf}]
+                lappend lines "$instance $drain $gate $source $body $model w=[Number $width] l=[Number $l] nf=$nf [junctions $width $nf]"
             }
             default {
                 lappend lines "$instance [join $nodes] $kind"
@@ -92,8 +93,21 @@ proc ::pumgy::netlist::Device {design name cell entry side drain gate source bod
     set size [::pumgy::design::size $design $cell $entry $side]
     set model [::pumgy::design::model $design $side]
     dict with size {}
-    set width [Number [expr {$w * $nf}]]
-    return "$name $drain $gate $source $body $model w=$width l=[Number $l] nf=$nf"
+    set width [expr {$w * $nf}]
+    return "$name $drain $gate $source $body $model w=[Number $width] l=[Number $l] nf=$nf [junctions $width $nf]"
+}
+
+# Drain and source areas and perimeters of a transistor of total width w in
+# nf fingers, as the kit's xschem symbols give them (diffusions 0.29 um long,
+# the outer ones on the source side). The kit's subcircuits default them to
+# zero, which would leave the junction capacitance out of every simulation.
+proc ::pumgy::netlist::junctions {w nf} {
+    set finger [expr {double($w) / $nf}]
+    set drains [expr {($nf + 1) / 2}]
+    set sources [expr {($nf + 2) / 2}]
+    format "ad=%s as=%s pd=%s ps=%s" [Number [expr {$drains * $finger * 0.29}]] \
+        [Number [expr {$sources * $finger * 0.29}]] [Number [expr {2 * $drains * ($finger + 0.29)}]] \
+        [Number [expr {2 * $sources * ($finger + 0.29)}]]
 }
 
 # A number without trailing zeros (160, 0.35, 2.5), rounded to 1e-6 um.

@@ -513,14 +513,15 @@ proc ::pumgy::tables::SmallSignalDeck {corner lengths} {
     set index 0
     foreach length $lengths {
         incr index
-        set size "l=$length nf=$inverter_fingers"
+        set nsize "w=$wn l=$length nf=$inverter_fingers [::pumgy::netlist::junctions $wn $inverter_fingers]"
+        set psize "w=$wp l=$length nf=$inverter_fingers [::pumgy::netlist::junctions $wp $inverter_fingers]"
         lappend copies "* L $length um" \
             "vga$index ga$index 0 0 ac 1" "voa$index oa$index 0 0" \
-            "xna$index oa$index ga$index 0 0 $nmos w=$wn $size" \
-            "xpa$index oa$index ga$index rail rail $pmos w=$wp $size" \
+            "xna$index oa$index ga$index 0 0 $nmos $nsize" \
+            "xpa$index oa$index ga$index rail rail $pmos $psize" \
             "vgb$index gb$index 0 0" "vob$index ob$index 0 0 ac 1" \
-            "xnb$index ob$index gb$index 0 0 $nmos w=$wn $size" \
-            "xpb$index ob$index gb$index rail rail $pmos w=$wp $size"
+            "xnb$index ob$index gb$index 0 0 $nmos $nsize" \
+            "xpb$index ob$index gb$index rail rail $pmos $psize"
 
         # A and B of a pair are driven in antiphase, so that the shared
         # rails stay at AC ground as in a disabled unit's half circuit.
@@ -529,8 +530,8 @@ proc ::pumgy::tables::SmallSignalDeck {corner lengths} {
                 set name $pair$side$index
                 lappend copies [string trimright "vg$name g$name 0 0 [expr {$input eq "" ? "" : "ac $sign$input"}]"] \
                     [string trimright "vo$name o$name 0 0 [expr {$output eq "" ? "" : "ac $sign$output"}]"] \
-                    "xn$name o$name g$name bot$pair$index 0 $nmos w=$wn $size" \
-                    "xp$name o$name g$name top$pair$index rail $pmos w=$wp $size"
+                    "xn$name o$name g$name bot$pair$index 0 $nmos $nsize" \
+                    "xp$name o$name g$name top$pair$index rail $pmos $psize"
             }
             lappend copies "xf$pair$index bot$pair$index 0 0 0 $nmos $footer" \
                 "xh$pair$index top$pair$index supply rail rail $pmos $header"
@@ -552,7 +553,7 @@ proc ::pumgy::tables::PairSwitches {} {
         set finger [expr {[dict get $inverter_widths $side] / double($inverter_fingers)}]
         set width [expr {2 * [dict get $enable_switch $switch]}]
         set fingers [expr {round($width / $finger)}]
-        lappend sizes "w=[Show $width] l=[dict get $enable_switch l] nf=$fingers"
+        lappend sizes "w=[Show $width] l=[dict get $enable_switch l] nf=$fingers [::pumgy::netlist::junctions $width $fingers]"
     }
     return $sizes
 }
