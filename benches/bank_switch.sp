@@ -1,18 +1,16 @@
 * cgyr_bank bits 0 and 2 held off, then on, with gp and gn driven in antiphase
-* tests/bank.test fills the {{...}} placeholders
+* tests/bank.test fills the {{...}} placeholders, the gates from the bank's bits
 {{MODELS}}
 .param vdd = {{VDD}}
 .csparam vdd = {vdd}
 .csparam frequency = {{FREQUENCY}}
 .include {{CELL}}
 
-xbank gp gn cg_0 cg_1 cg_2 vss cgyr_bank
+xbank gp gn {{GATES}} vss cgyr_bank
 
 * ground and gate drives, every bit off to start
 vground vss 0 0
-vgate0 cg_0 0 0
-vgate1 cg_1 0 0
-vgate2 cg_2 0 0
+{{GATE_SOURCES}}
 
 * gp and gn in antiphase about mid-rail
 vplus gp 0 {vdd/2} ac 0.5

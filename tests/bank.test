@@ -84,9 +84,16 @@ proc ::bank::bench_deck {corner {cell ""}} {
     if {$cell eq ""} {
         set cell $::bank::cell
     }
+    set count [llength [dict get [::pumgy::design::read [file join $::bank::root design notch.tcl]] notch cgyr bits]]
+    set gates {}
+    set sources {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend gates cg_$bit
+        lappend sources "vgate$bit cg_$bit 0 0"
+    }
     ::pumgy::spice::fill [::pumgy::read_file $template] [list \
         MODELS [::pumgy::spice::models $corner] VDD [dict get $corner vdd] \
-        CELL $cell FREQUENCY $frequency]
+        CELL $cell FREQUENCY $frequency GATES [join $gates] GATE_SOURCES [join $sources \n]]
 }
 
 # Each switch of the bench alone, fully on with its source and bulk at 0 V
@@ -307,9 +314,12 @@ test bank-5.11 {switches alone without a resistance fail the check} -body {
     bank::on_check $bank::example {} 0
 } -returnCodes error -result {no value for switch0_ohm}
 
-test bank-5.12 {a capacitor 0.2 % off the kit's area is not within 0.1 %} -body {
-    bank::capacitor_check [dict replace $bank::example capacitor_gp0_ff 469.12] 0 gp
-} -result {469.12 against 468.18, 0.20 % apart (limit 0.1 %)}
+test bank-5.12 {a capacitor 0.2 % off the kit's area is not within 0.1 %, one 0.05 % off is} -body {
+    set line [bank::device xcp0]
+    set hand [expr {2.0 * ([bank::parameter $line w] + 0.15) * ([bank::parameter $line l] + 0.15) * [bank::parameter $line m]}]
+    list [string match "* apart (limit 0.1 %)" [bank::capacitor_check [dict replace $bank::example capacitor_gp0_ff [expr {$hand * 1.002}]] 0 gp]] \
+        [bank::capacitor_check [dict replace $bank::example capacitor_gp0_ff [expr {$hand * 1.0005}]] 0 gp]
+} -result {1 within}
 
 # garbled runs
 test bank-6.1 {bench output without a0_ff fails the parser} -body {

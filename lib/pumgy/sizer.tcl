@@ -23,11 +23,12 @@ namespace eval ::pumgy::sizer {
     variable dropout 0.010
     variable switch_drop 0.005
     # The switches' schematic drop is sized for the budget over this factor,
-    # the extracted over the schematic switch resistance of the units drawn
-    # so far: 1.52 for the first gm_unit (L 0.7 um, 10 um fingers), 1.89
-    # for a unit in 2.5 um fingers with 6 um bus bands, and 1.40 for the same
-    # fingers once layout/gm_unit.tcl widened the bands to 10 um.
-    variable wiring 1.52
+    # the largest extracted over schematic switch resistance of the units
+    # drawn so far: 1.52 for the first gm_unit (L 0.7 um, 10 um fingers),
+    # 1.89 for a unit in 2.5 um fingers with 6 um bus bands, and with the
+    # 10 um bands of layout/gm_unit.tcl 1.40 for one of 67 switch fingers
+    # and 1.79 for one of 136, whose rails are longer.
+    variable wiring 1.9
     variable switch_length 0.35
 
     # Reference resistor: res_xhigh_po and res_high_po in series, in the
@@ -48,10 +49,14 @@ namespace eval ::pumgy::sizer {
     # Each candidate keeps this much frequency in hand at both ends of the
     # range, for the wiring that extraction adds and the model's own error.
     variable frequency_margin 0.08
-    # ngspice AC of the first sized notch core read Re Z at full Gm up to
-    # 15 % above this model (its go is up to 9 % low), so the rgyr row's
-    # margin is taken on the model's figure times this allowance.
-    variable rgyr_allowance 1.1
+    # The rgyr row's margin is taken on the model's figure times an
+    # allowance of 1.05 + rgyr_error (F - 1), with F the unit's cancellation
+    # at its worst corner: its go without the cross-coupled pair over its go
+    # with it (1 without excess). Without excess the model's Re Z agreed with
+    # ngspice AC of the notch core within 4 %. With an excess of 0.05 (F of
+    # 1.4 to 1.9) ngspice read Re Z at full Gm with the bank on up to 1.33
+    # times the model's, because go is then a difference of the loads' gm.
+    variable rgyr_error 0.45
     variable cnotch_fractions {1.0 0.6 0.4 0.25 0.15}
     # The screening takes the mismatch bound at -40 C only, where go is
     # smallest against gm; the realized candidates take it at every corner.
@@ -724,7 +729,7 @@ proc ::pumgy::sizer::screen {setting total1 total2 target} {
         # size, the current's, the area's and the least Re Z's fall, and the
         # 3-sigma low point's first grows, as the units' spread relative to
         # their go falls, then falls with Re Z itself.
-        set measures [list $rgyr $least $low_point $current $bias $offset $slope]
+        set measures [list $rgyr $least $low_point $current $bias $offset $slope $allowance]
         set low [expr {log(1e-3)}]
         set high [expr {log(1e3)}]
         for {set step 0} {$step < 36} {incr step} {
@@ -756,15 +761,14 @@ proc ::pumgy::sizer::screen {setting total1 total2 target} {
 # 3-sigma low point, supply and area; low_point holds, per corner, the 1
 # plus 1 word's Re Z and its standard deviation at size 1
 proc ::pumgy::sizer::ScreenMargins {target measures size} {
-    lassign $measures rgyr least low_point current bias offset slope
+    lassign $measures rgyr least low_point current bias offset slope allowance
     set passive [dict get $target passive]
     set lowest Inf
     foreach entry $low_point {
         lassign $entry nominal spread
         set lowest [expr {min($lowest, $nominal / $size - 3 * $spread / $size ** 1.5)}]
     }
-    variable rgyr_allowance
-    list [expr {[dict get $target rgyr] * $size / ($rgyr * $rgyr_allowance)}] [expr {$least / $size / $passive}] \
+    list [expr {[dict get $target rgyr] * $size / ($rgyr * $allowance)}] [expr {$least / $size / $passive}] \
         [expr {$lowest / $passive}] [expr {[dict get $target supply] / ($size * $current + $bias)}] \
         [expr {[dict get $target area] / ($offset + $slope * $size)}]
 }
@@ -842,7 +846,21 @@ proc ::pumgy::sizer::setting {corners length excess} {
         lappend areas [expr {[unit_area $sizes] * $size / $drawn}]
     }
     dict create length $length excess $excess units $units head $head foot $foot mims $mims \
-        off_share [OffShare] unit_area $areas
+        off_share [OffShare] unit_area $areas allowance [Allowance $units]
+}
+
+# The rgyr row's model allowance of a unit type, at its worst corner
+proc ::pumgy::sizer::Allowance {units} {
+    variable rgyr_error
+    variable load_ratio
+    set worst 1.0
+    dict for {corner unit} $units {
+        set size [expr {[dict get $unit gm] / [dict get $unit gm_inverter]}]
+        set loads $load_ratio
+        set uncancelled [expr {$size * (1 + $loads + $loads * (1 + [dict get $unit excess])) * [dict get $unit gds]}]
+        set worst [expr {max($worst, $uncancelled / [dict get $unit go])}]
+    }
+    expr {1.05 + $rgyr_error * ($worst - 1)}
 }
 
 # An off bit of the bank per F of its on capacitance: the switch is sized
@@ -1132,7 +1150,7 @@ proc ::pumgy::sizer::pass_device {current} {
 # The worst of each row over the corners, with its corner and word, and the
 # margin: the limit over the figure for a maximum, the other way for a
 # minimum
-proc ::pumgy::sizer::binding {per_corner area target} {
+proc ::pumgy::sizer::binding {per_corner area target {allowance 1.0}} {
     set rows {}
     foreach {row key side limit scale unit} [list \
             tune_low f_low max [dict get $target f_low] 1e-6 MHz \
@@ -1158,11 +1176,11 @@ proc ::pumgy::sizer::binding {per_corner area target} {
             }
         }
         lassign $worst value corner word
-        set allowance [expr {$row eq "rgyr" ? $::pumgy::sizer::rgyr_allowance : 1.0}]
+        set factor [expr {$row eq "rgyr" ? $allowance : 1.0}]
         if {$value eq ""} {
             set margin 0.0
         } elseif {$side eq "max"} {
-            set margin [expr {$value > 0 ? $limit / ($value * $allowance) : Inf}]
+            set margin [expr {$value > 0 ? $limit / ($value * $factor) : Inf}]
         } else {
             set margin [expr {$limit > 0 ? $value / $limit : Inf}]
         }
@@ -1258,7 +1276,7 @@ proc ::pumgy::sizer::size {target} {
             set design [realize $setting $candidate $target $steps]
             set per_corner [evaluate $setting $design $target]
             set area [design_area $design]
-            set rows [binding $per_corner [dict get $area total] $target]
+            set rows [binding $per_corner [dict get $area total] $target [dict get $setting allowance]]
             set entry [dict create candidate $candidate design $design per_corner $per_corner area $area \
                 rows $rows margin [LeastRow $rows] step_met [StepMet $rows] setting $setting]
             if {$best eq "" || [Better $entry $best]} {
