@@ -8,27 +8,28 @@ device mim sky130_fd_pr__cap_mim_m3_1
 
 # w is the width of one finger in um, nf the number of fingers
 cell gm_unit {
-    inv1   {n {w 2.5 l 0.5 nf 24} p {w 5 l 0.5 nf 24}}
-    inv2   {n {w 2.5 l 0.5 nf 24} p {w 5 l 0.5 nf 24}}
-    inv3   {n {w 2.5 l 0.5 nf 12} p {w 5 l 0.5 nf 12}}
-    inv4   {n {w 2.5 l 0.5 nf 12} p {w 5 l 0.5 nf 12}}
-    inv5   {n {w 2.5 l 0.5 nf 12} p {w 5 l 0.5 nf 12}}
-    inv6   {n {w 2.5 l 0.5 nf 12} p {w 5 l 0.5 nf 12}}
-    header {p {w 5 l 0.35 nf 67}}
-    footer {n {w 2.5 l 0.35 nf 67}}
+    inv1   {n {w 2.5 l 0.5 nf 48} p {w 5 l 0.5 nf 48}}
+    inv2   {n {w 2.5 l 0.5 nf 48} p {w 5 l 0.5 nf 48}}
+    inv3   {n {w 2.5 l 0.5 nf 24} p {w 5 l 0.5 nf 24}}
+    inv4   {n {w 2.63 l 0.5 nf 24} p {w 5.26 l 0.5 nf 24}}
+    inv5   {n {w 2.63 l 0.5 nf 24} p {w 5.26 l 0.5 nf 24}}
+    inv6   {n {w 2.5 l 0.5 nf 24} p {w 5 l 0.5 nf 24}}
+    header {p {w 5 l 0.35 nf 168}}
+    footer {n {w 2.5 l 0.35 nf 170}}
 }
 
 # units of Gm1 and Gm2; Cnotch per pin and the Cgyr bank per half in MiM units of w by l um,
 # the bank's bits from the least, each with its series switch; each unit's enable inverter
 # and the bank's off pull-downs
 notch {
-    gm1 6
-    gm2 12
-    cnotch {count 14 w 30 l 30}
-    cgyr {w 15.15 l 15.15 bits {
+    gm1 5
+    gm2 5
+    cnotch {count 16 w 29.34 l 29.34}
+    cgyr {w 14.02 l 14.02 bits {
         {units 1 switch {w 2.5 l 0.35 nf 4}}
         {units 2 switch {w 2.5 l 0.35 nf 7}}
-        {units 4 switch {w 2.5 l 0.35 nf 14}}
+        {units 4 switch {w 2.5 l 0.35 nf 13}}
+        {units 8 switch {w 2.5 l 0.35 nf 25}}
     }}
     enable {n {w 1 l 0.35 nf 1} p {w 2 l 0.35 nf 1}}
     pulldown {w 0.42 l 0.35 nf 1}
@@ -37,7 +38,7 @@ notch {
 # gm of one unit that the regulator holds (mS) and the rail vddg (V) predicted at each corner,
 # and the regulator's pass device
 regulation {
-    gm_ms {tt_27 1.122 tt_m40 1.122 tt_85 1.122 ss_m40 0.9762 ss_85 0.9762 ff_m40 1.32 ff_85 1.32}
-    vddg_v {tt_27 0.9415 tt_m40 1.0944 tt_85 0.8209 ss_m40 1.1930 ss_85 0.9116 ff_m40 0.9996 ff_85 0.7374}
-    pass {w 10 l 0.35 nf 430}
+    gm_ms {tt_27 2.244 tt_m40 2.245 tt_85 2.245 ss_m40 1.952 ss_85 1.952 ff_m40 2.64 ff_85 2.64}
+    vddg_v {tt_27 0.9404 tt_m40 1.0937 tt_85 0.8192 ss_m40 1.1924 ss_85 0.9102 ff_m40 0.9988 ff_85 0.7354}
+    pass {w 10 l 0.35 nf 601}
 }
