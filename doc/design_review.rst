@@ -31,7 +31,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
      - Regulate gm instead of current. A replica loop sets the shared rail so that the unit gm follows 1/R, and at ss -40 C it saturates with the pass device fully on. Header and footer are plain enable switches that drop at most 5 mV together at ss -40 C.
-     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the sized unit drops 4.13 mV, and unit_switch_drop, a gating row of the project's configuration, holds it to the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
+     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the sized unit drops 4.76 mV, and unit_switch_drop, a gating row of the project's configuration, holds it to the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
    * - DR5
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
@@ -46,7 +46,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
      - The plan's range and area were redone with the kit's corner values and the regulated gm spread, giving two Cnotch of about 54 pF and about 92 pF of bank MiM (about 130,000 um2 with pitch). The sizer reports area and explores a smaller unit gm at a longer L, and the MiM rules are checked for what may sit under capm.
-     - The sizer (doc/sizing.rst) takes the MiM corner from the kit at every corner and estimates the area with the kit generator's MiM pitch and a ring of dummy units. For the chosen design it gives 160,365 um2, and for gm_unit 4,380 um2 against 4,395 um2 from signoff. Step 8 draws the whole notch for the area row and compares the estimate with signoff's area figure (see `Open points`_).
+     - The sizer (doc/sizing.rst) takes the MiM corner from the kit at every corner and estimates the area with the kit generator's MiM pitch and a ring of dummy units. For the chosen design it gives 177,334 um2, and for gm_unit 8,689 um2 against 8,720 um2 from signoff. Step 8 draws the whole notch for the area row and compares the estimate with signoff's area figure (see `Open points`_).
    * - DR8
      - high
      - The conversion is the magnitude of a near zero-mean ratio, and its logarithm has a long tail toward very good samples. Mean plus three sigma of the dB values sits about 23 dB above the per-component sigma and would demand a sigma of 0.068 %.
@@ -106,7 +106,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
      - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
-     - The sizer (doc/sizing.rst) chose L 0.5 um units with 6 plus 12 words. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners (within 1.0 % and 2.1 %). The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test, doc/notch_core.rst) agrees with the sizer within 1.2 % in frequency and 3.9 % in Re Z. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
+     - The sizer (doc/sizing.rst) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test, doc/notch_core.rst) agrees with the sizer within 1.3 % in frequency; its Re Z at full Gm reads 1 to 2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
    * - R3.1
      - high
      - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.
@@ -121,7 +121,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
      - The sizer bounds the cancellation by the 3-sigma low point of Re Z at the lowest word and the smallest Cgyr word, and the mismatch bench steps to that word in the same ngspice runs and fails any sample below 1 ohm.
-     - The sizer bounds the low point with the mismatch table (doc/sizing.rst), which ruled out its best candidate with an excess of 0.05 (0.91 ohm at ss -40 C). Still to come: the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
+     - The sizer bounds the low point with the mismatch table (doc/sizing.rst). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
    * - R3.4
      - medium
      - At ss -40 C the loop is saturated and the pass device is in triode, so the loop gain is about -41 dB and never crosses unity. A bench that demands a phase margin there either always fails or skips.

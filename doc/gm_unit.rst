@@ -51,40 +51,46 @@ The sizes come from the sizer (``bin/pumgy size``, doc/sizing.rst) and live in d
      - nfet_01v8_lvt
      - 2.5
      - 0.5
-     - 24
-     - The sizer's unit of six table inverters, the size at which the rgyr, supply and area rows share their margins. L 0.5 um gives about 1.5 times the gm/gds of L 0.35 um at the regulated rails, and no L 0.7 um unit reaches both ends of the tuning range.
+     - 48
+     - The sizer's unit of twelve table inverters, the size at which the area and rgyr rows share their margins. L 0.5 um gives about 1.5 times the gm/gds of L 0.35 um at the regulated rails, and no L 0.7 um unit reaches both ends of the tuning range.
    * - INV1, INV2 pMOS
      - pfet_01v8_lvt
      - 5
      - 0.5
-     - 24
+     - 48
      - Twice the nMOS width, as in the table's inverter, which at L 0.5 um on a 1.2 V rail trips at 575 mV at ss -40 C and 660 mV at ff 85 C (``bin/pumgy lookup inverter_ss_m40 vtrip -l 0.5 -rail 1.2``, and the same for inverter_ff_85).
-   * - INV3 to INV6 nMOS
+   * - INV3, INV6 nMOS
      - nfet_01v8_lvt
      - 2.5
      - 0.5
-     - 12
-     - Half the transconductor. INV4 and INV5 equal INV3 and INV6: a cross-coupled excess lowers Rgyr but amplifies the loads' mismatch into the 1 plus 1 word's Re Z, and the best candidate with an excess of 0.05 missed the 3-sigma low point (third review, R3.3).
+     - 24
+     - Half the transconductor, the diode loads.
+   * - INV4, INV5 nMOS
+     - nfet_01v8_lvt
+     - 2.63
+     - 0.5
+     - 24
+     - The cross-coupled pair, 5 % wider than the loads. Its negative conductance roughly halves go and so Rgyr, and the sizer holds the 1 plus 1 word's Re Z at its 3-sigma low point under the kit's mismatch to 3.5 ohm at ss -40 C (third review, R3.3). go stays positive at every corner.
    * - INV3 to INV6 pMOS
      - pfet_01v8_lvt
-     - 5
+     - 5 (5.26 for INV4 and INV5)
      - 0.5
-     - 12
+     - 24
      - As above.
    * - header
      - pfet_01v8_lvt
      - 5
      - 0.35
-     - 67
-     - Header and footer together drop at most 5 mV at ss -40 C on the full rail, where the unit current falls by about 10 % for every 10 mV lost (design review, DR4). The sizer sizes their schematic drop with an allowance of 1.52 for the wiring, and splits the width between them as the root of their resistances.
+     - 168
+     - Header and footer together drop at most 5 mV at ss -40 C on the full rail, where the unit current falls by about 10 % for every 10 mV lost (design review, DR4). The sizer sizes their schematic drop with an allowance of 1.9 for the wiring, and splits the width between them as the root of their resistances.
    * - footer
      - nfet_01v8_lvt
      - 2.5
      - 0.35
-     - 67
+     - 170
      - As above. Each switch is split into two halves at the two ends of its row.
 
-The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (``signoff sim signoff/notch.toml unit --corner ss_m40 --schematic``) the unit draws 96.9 uA, and the header drops 2.09 mV and the footer 1.07 mV, 3.16 mV together. On the netlist extracted with wire resistance (``signoff sim signoff/notch.toml unit --corner ss_m40``, row unit_switch_drop) the drop from the vddg port to the middle of the inner rails is 4.13 mV at 91.8 uA. The wiring thus adds about 40 % to the switches' resistance. In the same fingers with bus bands of 6 um it added 89 %, so layout/gm_unit.tcl keeps every row's bus band at least 10 um high.
+The switch drop is measured by the unit's testbench, benches/gm_unit.sp, which holds all four signal ports at the trip point and also gives the unit's gm, output conductance and supply current at the full rail and at a lower, regulated rail. The drop that matters is at ss -40 C and the full 1.2 V rail. On the schematic (``signoff sim signoff/notch.toml unit --corner ss_m40 --schematic``) the unit draws 197.6 uA, and the header drops 1.70 mV and the footer 0.86 mV, 2.56 mV together. On the netlist extracted with wire resistance (``signoff sim signoff/notch.toml unit --corner ss_m40``, row unit_switch_drop) the drop from the vddg port to the middle of the inner rails is 4.76 mV at 184.4 uA. The wiring thus adds about 100 % to the switches' resistance in these long rows. In 2.5 um fingers with bus bands of 6 um it added 89 % on a smaller unit, so layout/gm_unit.tcl keeps every row's bus band at least 10 um high, and the sizer sizes the switches with an allowance of 1.9.
 
 The first gm_unit, hand-set from the plan's early budget at L 0.7 um with 16 fingers of 10 um in INV1 and INV2, was replaced because it cannot meet the specification. The plan's corrected gyrator study holds its gm at the ss -40 C value at every corner and finds that 2 plus 6 such units cover only 6 to 32 MHz and give 38 to 52 ohm at Cg = Cn (third review, R3.0).
 
@@ -355,9 +361,9 @@ From `signoff run signoff/notch.toml` on this design file, run by `make check`:
    * - Extraction
      - with wire resistance (parasitics = "rc")
    * - Area
-     - 4395 um2
+     - 8720 um2
    * - Switch drop at ss -40 C, extracted
-     - 4.13 mV (at most 5 mV, row unit_switch_drop)
+     - 4.76 mV (at most 5 mV, row unit_switch_drop)
    * - Mismatch
      - not simulated; no row of gm_unit has samples
    * - Layout check (`make layout-check`)

@@ -14,13 +14,13 @@ The rail vddg is a port until the regulator's step adds the top cell. The enable
    * - inp, inn
      - analog
      - notch port
-   * - g1_0 to g1_5
+   * - g1_0 to g1_4
      - digital in
      - Gm1 unit enables, active high
-   * - g2_0 to g2_11
+   * - g2_0 to g2_4
      - digital in
      - Gm2 unit enables, active high
-   * - cg_0 to cg_2
+   * - cg_0 to cg_3
      - digital in
      - Cgyr bank bits, binary weighted from cg_0
    * - vddg
@@ -38,7 +38,7 @@ The bus bits are written g1_0 rather than g1[0], because ngspice reads brackets 
 Transistor cross-check
 ----------------------
 
-tests/transistor.test holds the sizer's model and the paper's equations to ngspice AC on the transistor notch_core at all seven corners, at the lowest and the highest Gm word (1 plus 1 and 6 plus 12) with the bank off and wholly on. vddg is a source at the sizer's predicted rail for the corner. The equations take gm and go from an operating point of one unit at its trip point on that rail, and the capacitance at P and G from the sizer's model. The deck (benches/notch_crosscheck.sp) sweeps each word over a third to three times its eq. (3) notch and takes the first rising zero crossing of Im Z. A crossing within one step of either edge, or an Im Z that is not negative at the lower edge, fails the run.
+tests/transistor.test holds the sizer's model and the paper's equations to ngspice AC on the transistor notch_core at all seven corners, at the lowest and the highest Gm word (1 plus 1 and 5 plus 5) with the bank off and wholly on. vddg is a source at the sizer's predicted rail for the corner. The equations take gm and go from an operating point of one unit at its trip point on that rail, and the capacitance at P and G from the sizer's model. The deck (benches/notch_crosscheck.sp) sweeps each word over a third to three times its eq. (3) notch and takes the first rising zero crossing of Im Z. A crossing within one step of either edge, or an Im Z that is not negative at the lower edge, fails the run.
 
 .. list-table:: Worst error against ngspice AC over the 28 cases
    :header-rows: 1
@@ -47,13 +47,15 @@ tests/transistor.test holds the sizer's model and the paper's equations to ngspi
      - Notch frequency
      - Re Z at the notch
    * - sizer (targets 5 % and 15 %)
-     - +1.2 %
-     - -3.9 %
+     - +1.3 %
+     - -54 %, a listed miss at the full-Gm words of every corner but ff_85
    * - equations with the operating point's gm and go
-     - -3.6 %
-     - +116 %, a listed miss
+     - -2.2 %
+     - +422 %, a listed miss
 
-The equations miss Re Z at the full-Gm words at every corner and at the 1 plus 1 words at ff_85. They leave out the units' gate-drain coupling, whose feedforward in y21 takes about half of Re Z away at full Gm near 100 MHz. The sizer's model without that coupling gives 20.7 ohm at tt_27 with the bank off, as the equations give 20.8 ohm, where AC gives 10.1 ohm. They also leave out the conductance of the disabled units, which at ff_85 raises Re Z of the 1 plus 1 words by about a quarter. The sizer's model holds both.
+The sizer's notch frequency meets its target everywhere. Its Re Z misses at the full-Gm words, where the unit's cross-coupled excess of 0.05 leaves go a difference of the loads' gm, about half of what it would be without it. The model's go is low by a few percent of the larger, uncancelled figure, and Re Z at full Gm (2 to 16 ohm) is mostly go, so the model reads it 1 to 2 ohm low (2.4 against 3.9 ohm at tt_27 with the bank off). The rgyr row takes the model's worst Re Z at full Gm times an allowance for this (1.05 + 0.45 (F - 1), 1.45 for this unit, doc/sizing.rst), and transistor-3.3 holds that product to ngspice's worst at every corner. A design without excess agreed within 4 % at every case (doc/sizing.rst).
+
+The equations miss Re Z at most words. They leave out the units' gate-drain coupling, whose feedforward in y21 takes a large part of Re Z away at full Gm near 100 MHz: on a design without excess the sizer's model without that coupling gave 20.7 ohm at tt_27 with the bank off, as the equations gave 20.8 ohm, where AC gave 10.1 ohm. They also leave out the conductance of the disabled units, which at ff_85 raised Re Z of the 1 plus 1 words by about a quarter on that design. The sizer's model holds both. Why the equations read the 1 plus 1 words 10 to 25 % high at the other corners is not analysed yet.
 
 Some of the figures of the same run:
 
@@ -65,24 +67,24 @@ Some of the figures of the same run:
      - AC
      - Sizer
    * - ss_85
-     - 6 plus 12, bank off
-     - 86.0 MHz, 11.6 ohm
-     - 85.8 MHz, 11.5 ohm
+     - 5 plus 5, bank off
+     - 85.6 MHz, 5.6 ohm
+     - 85.3 MHz, 3.7 ohm
    * - ff_m40
      - 1 plus 1, bank on
-     - 15.1 MHz, 155.7 ohm
-     - 15.2 MHz, 152.8 ohm
+     - 22.9 MHz, 48.9 ohm
+     - 23.2 MHz, 43.3 ohm
    * - ff_85
-     - 6 plus 12, bank on
-     - 102.8 MHz, 22.3 ohm
-     - 103.9 MHz, 22.1 ohm
+     - 5 plus 5, bank on
+     - 96.6 MHz, 16.0 ohm
+     - 97.7 MHz, 14.5 ohm
    * - ss_m40
      - 1 plus 1, bank on
-     - 9.73 MHz, 176.3 ohm
-     - 9.66 MHz, 176.7 ohm
+     - 14.6 MHz, 52.5 ohm
+     - 14.5 MHz, 48.0 ohm
 
-The highest notch of the lowest corner (ss_85) and the lowest notch of the highest corner (ff_m40) bracket the 25 to 80 MHz range with the sizer's margin, and the worst Re Z at full Gm (ff_85 with the bank on) is 22.3 ohm against the 25 ohm row, on the schematic. The same run holds the design review's DR6 case: the 1 plus 1 word with the bank on at ss_m40, swept from 1 MHz to 1 GHz, has its least ``|Z|`` (79 ohm) at the sweep's 1 GHz edge, while the bench reports its series resonance at 9.7 MHz.
+The highest notch of the lowest corner (ss_85) and the lowest notch of the highest corner (ff_m40) bracket the 25 to 80 MHz range with the sizer's margin, and the worst Re Z at full Gm (ff_85 with the bank on) is 16.0 ohm against the 25 ohm row, on the schematic. The same run covers the design review's DR6 case, the 1 plus 1 word with the bank on at ss_m40 swept from 1 MHz to 1 GHz. In this design its least ``|Z|`` lies 1.2 % below its series resonance (14.45 against 14.63 MHz), not at the sweep's edge as in the review's case, and the bench reports the resonance.
 
-tests/bank.test holds bits 0 and 2 of the bank on and off in a bench (benches/bank_switch.sp) that drives G+ and G- in antiphase at 50 MHz, at tt_27, ss_m40 and ff_85. With the bit on, the switch's resistance from the voltage across it and the current through its capacitor agrees with the switch alone at 1 mV (a DC operating point) within 0.12 %, for example 222.8 against 223.0 ohm for bit 0 at tt_27. With the bit off, the capacitance of the switch node agrees within 2e-6 with a hand sum of the devices' operating-point capacitances on both nodes (drain, junction and overlap, and the drain-source coupling), 2.40 fF for bit 0 at tt_27.
+tests/bank.test holds bits 0 and 2 of the bank on and off in a bench (benches/bank_switch.sp) that drives G+ and G- in antiphase at 50 MHz, at tt_27, ss_m40 and ff_85. With the bit on, the switch's resistance from the voltage across it and the current through its capacitor agrees with the switch alone at 1 mV (a DC operating point) within 0.12 %, for example 222.8 against 223.0 ohm for bit 0 at tt_27. With the bit off, the capacitance of the switch node agrees within 1e-6 with a hand sum of the devices' operating-point capacitances on both nodes (drain, junction and overlap, and the drain-source coupling), 4.71 fF for bit 0 at tt_27.
 
-Two weaknesses came out of that bench. At zero drain-source voltage the model's charge partition gives the two ends of an off switch very different capacitances, and which end counts as the drain follows the sign of a leftover of about 1e-19 V, so the off capacitance of a bit depends on numerical noise (2.40 fF at tt_27 for bit 0, 8.88 fF with its node forced slightly positive). And the kit's transistor subcircuits default the junction areas and perimeters (ad, as, pd, ps) to zero, so the netlists, the sizer's tables and this cross-check carry no junction capacitance, which the extracted layout will add.
+Two weaknesses came out of that bench. At zero drain-source voltage the model's charge partition gives the two ends of an off switch very different capacitances, and which end counts as the drain follows the sign of a leftover of about 1e-19 V, so the off capacitance of a bit depends on numerical noise (on the bank as it stood before the junction areas below, 2.40 fF at tt_27 for bit 0, and 8.88 fF with its node forced slightly positive). The kit's transistor subcircuits also default the junction areas and perimeters (ad, as, pd, ps) to zero. The netlist writer and the tables therefore give every transistor the areas and perimeters of its fingers, as the kit's xschem symbols compute them.

@@ -14,19 +14,19 @@ These are from ``bin/pumgy size`` on the committed tables (the run that wrote de
    * - Part
      - Size
    * - gm_unit inverters
-     - L 0.5 um; INV1 and INV2 nMOS 24 fingers of 2.5 um, pMOS 24 of 5 um; INV3 to INV6 half that; no cross-coupled excess
+     - L 0.5 um; INV1 and INV2 nMOS 48 fingers of 2.5 um, pMOS 48 of 5 um; INV3 and INV6 half that; INV4 and INV5 with fingers 5 % wider (a cross-coupled excess of 0.05)
    * - header, footer
-     - 67 fingers of 5 um (pfet_01v8_lvt) and 67 of 2.5 um (nfet_01v8_lvt), L 0.35 um
+     - 168 fingers of 5 um (pfet_01v8_lvt) and 170 of 2.5 um (nfet_01v8_lvt), L 0.35 um
    * - word structure
-     - 6 units in Gm1, 12 in Gm2
+     - 5 units in Gm1, 5 in Gm2
    * - Cnotch
-     - 14 MiM units of 30 by 30 um per pin
+     - 16 MiM units of 29.34 by 29.34 um per pin
    * - Cgyr bank
-     - 3 bits of 1, 2 and 4 MiM units of 15.15 by 15.15 um per half, nMOS switches of 2, 4 and 7 fingers of 5 um
+     - 4 bits of 1, 2, 4 and 8 MiM units of 14.02 by 14.02 um per half, nMOS switches of 4, 7, 13 and 25 fingers of 2.5 um
    * - gm target
-     - 0.976 mS per unit at ss_m40 and ss_85, 1.122 mS at tt, 1.320 mS at ff
+     - 1.952 mS per unit at ss_m40 and ss_85, 2.244 mS at tt, 2.640 mS at ff
    * - pass device
-     - 537 fingers of 10 um, L 0.35 um
+     - 601 fingers of 10 um, L 0.35 um
 
 Predicted figures of the chosen design, worst over the seven corners (word n1+n2/bank code):
 
@@ -39,52 +39,52 @@ Predicted figures of the chosen design, worst over the seven corners (word n1+n2
      - Limit
      - Margin
    * - tune_low
-     - 15.2 MHz
-     - ff_m40, 1+1/7
+     - 23.2 MHz
+     - ff_m40, 1+1/15
      - at most 25 MHz
-     - 1.64
+     - 1.08
    * - tune_high
-     - 85.8 MHz
-     - ss_85, 6+12/0
+     - 85.4 MHz
+     - ss_85, 5+5/0
      - at least 80 MHz
      - 1.07
    * - rgyr
-     - 22.0 ohm
-     - ff_85, 6+12/7
+     - 14.9 ohm
+     - ff_85, 5+5/15
      - at most 25 ohm
-     - 1.03 (after the model allowance of 1.1)
+     - 1.18 (after the model allowance of 1.42)
    * - passive
-     - 8.1 ohm
-     - ff_m40, 6+12/0
+     - 1.37 ohm
+     - ff_m40, 5+5/0
      - at least 1 ohm
-     - 8.12
+     - 1.37
    * - passive, 3-sigma low point
-     - 59.5 ohm
+     - 3.49 ohm
      - ss_m40, 1+1/0
      - at least 1 ohm
-     - 59.5
+     - 3.49
    * - supply_current
-     - 3.29 mA
+     - 3.70 mA
      - ff_85
      - at most 15 mA
-     - 4.56
+     - 4.06
    * - area
-     - 160,365 um2
+     - 177,334 um2
      -
      - at most 200,000 um2
-     - 1.25
+     - 1.13
    * - tune_step (stretch)
-     - 3.5 %
-     - ff_m40, 28.2 to 29.2 MHz
+     - 4.9 %
+     - ff_85, 29.3 to 30.7 MHz
      - at most 5 %
-     - 1.44
+     - 1.01
 
-The rail that holds the target is 1.19 V at ss_m40 (the regulator is saturated there), 0.94 V at tt_27 and 0.74 V at ff_85. The Rgyr margin is thin, and the figures hold for the schematic. The capacitance that extraction adds at P and G will raise Rgyr, and it is not in the model yet.
+The rail that holds the target is 1.19 V at ss_m40 (the regulator is saturated there), 0.94 V at tt_27 and 0.74 V at ff_85. These figures hold for the schematic with the kit's junction areas. The wiring that extraction adds at P and G is not in the model yet.
 
 The gm target
 -------------
 
-The regulator holds one unit's gm at a fixed multiple of 1/R of a poly reference. At ss -40 C the supply cannot reach that gm, so the loop saturates and the pass device, header and footer drop at most 10 mV together (the plan's "Rail regulator"). The target u is therefore the unit's gm at ss_m40 on a 1.19 V inverter rail, taken from the trip-point inverter table (0.1627 mS for the table's inverter at L 0.5 um, 0.976 mS for the chosen unit of six of them). At the other corners the target moves with the reference resistor, as R(ss_m40) over R(corner), read from the resistor tables: 1.149 at tt, 1.352 at ff and 1.000 at ss_85. The reference is res_xhigh_po in series with the share of res_high_po that cancels the slope from -40 C to 85 C at tt. In ngspice that share is 2.8 %, because the kit's res_xhigh_po body is a voltage-dependent behavioural resistor there and ngspice drops the model's temperature coefficients, so res_xhigh_po moves by only -0.03 % over temperature (doc/tables.rst). The pair therefore cancels the simulator's coefficients, not those of silicon.
+The regulator holds one unit's gm at a fixed multiple of 1/R of a poly reference. At ss -40 C the supply cannot reach that gm, so the loop saturates and the pass device, header and footer drop at most 10 mV together (the plan's "Rail regulator"). The target u is therefore the unit's gm at ss_m40 on a 1.19 V inverter rail, taken from the trip-point inverter table (0.1627 mS for the table's inverter at L 0.5 um, 1.952 mS for the chosen unit of twelve of them). At the other corners the target moves with the reference resistor, as R(ss_m40) over R(corner), read from the resistor tables: 1.149 at tt, 1.352 at ff and 1.000 at ss_85. The reference is res_xhigh_po in series with the share of res_high_po that cancels the slope from -40 C to 85 C at tt. In ngspice that share is 2.8 %, because the kit's res_xhigh_po body is a voltage-dependent behavioural resistor there and ngspice drops the model's temperature coefficients, so res_xhigh_po moves by only -0.03 % over temperature (doc/tables.rst). The pair therefore cancels the simulator's coefficients, not those of silicon.
 
 The unit model
 --------------
@@ -98,7 +98,7 @@ Every inverter of gm_unit has the same L and the table's pMOS-to-nMOS ratio, so 
 
 Its real part gives go = (a + b + c) gds + (b - c) gm. A disabled unit is built the same way from the table's off columns, which are measured on a pair of inverters driven in antiphase with their shared inner rails floating behind off switches. At ff_85 a disabled unit still presents about 9 uS differentially, and it matters at the low words.
 
-The table's inverter is drawn in four fingers of 2.5 um (nMOS) and 5 um (pMOS), and gm_unit is drawn in the same fingers, because the kit bins its models by finger width. With a table of one 10 um finger the model's gm was 4 % high.
+The table's inverter is drawn in four fingers of 2.5 um (nMOS) and 5 um (pMOS), and gm_unit is drawn in the same fingers, because the kit bins its models by finger width. With a table of one 10 um finger the model's gm was 4 % high. Every transistor of the tables and of the netlists carries the drain and source areas and perimeters of its fingers (lib/pumgy/netlist.tcl, as the kit's xschem symbols compute them), because the kit's subcircuits default them to zero and would leave the junction capacitance out.
 
 The gyrator model
 -----------------
@@ -107,7 +107,7 @@ With every admittance of the half circuit of the form g + jwC, the port impedanc
 
 The mismatch bound of the third review (R3.3) is taken at the 1 plus 1 word with the bank off. The go of each single unit spreads with its loads' gm, and the mismatch table gives the spread of one table inverter's gm. A load of b table inverters spreads by sqrt(b) less, so the unit's differential go has a standard deviation of gm sigma sqrt((b + c) / 2). The model moves go of the Gm1 unit and of the Gm2 unit by that amount in turn, and the 3-sigma low point is Re Z less three times the root sum of the two changes.
 
-The area estimate counts one MiM array for the two Cnotch (interleaved) and one for the bank, each of units at the kit generator's pitch (the capm size plus 1.6 um) with a ring of dummy units, the units as layout/gm_unit.tcl draws them (the estimate gives 4,380 um2 where signoff measured 4,395 um2 for the drawn gm_unit), and an allowance for the regulator of 10,000 um2 plus 10 pF of decoupling MiM without a dummy ring. The regulator's current is an allowance of 150 uA of bias plus a replica of a quarter of one input pair. Both are replaced when the regulator is sized.
+The area estimate counts one MiM array for the two Cnotch (interleaved) and one for the bank, each of units at the kit generator's pitch (the capm size plus 1.6 um) with a ring of dummy units, the units as layout/gm_unit.tcl draws them (the estimate gives 8,689 um2 where signoff measured 8,720 um2 for the drawn gm_unit), and an allowance for the regulator of 10,000 um2 plus 10 pF of decoupling MiM without a dummy ring. The regulator's current is an allowance of 150 uA of bias plus a replica of a quarter of one input pair. Both are replaced when the regulator is sized.
 
 The search
 ----------
@@ -118,12 +118,12 @@ For each word structure the largest Cnotch that keeps the full-Gm notch at 80 MH
 
 The best candidate of each unit type and the next best, five in all, are then drawn: the unit in whole fingers whose count halves for the loads and again for the common-centroid halves, Cnotch in MiM units of at most 30 um, and a bank that reaches far enough to carry each Gm word down to its lower neighbour within the step target wherever their notches lie inside the range, with a least bit that moves the notch by at most four fifths of the step. Every legal word (at least one unit in each of Gm1 and Gm2, any bank code) is then solved at every corner. Where the step-filling bank costs a binding row, the bank for twice the step and then the bank for the range alone are tried. The chosen design meets every binding row and, if it can, the step row, with the largest least margin.
 
-Two allowances sit in the model. The switches are sized for the 5 mV budget at ss_m40 on the full rail, keeping a twentieth in hand, with their schematic drop taken 1.52 times for the wiring. This is the extracted over schematic ratio of the first gm_unit. A unit in 2.5 um fingers showed 1.89 while its bus bands were 6 um high, and 1.40 once layout/gm_unit.tcl widened them to 10 um. The chosen unit dropped 4.13 mV after extraction at ss_m40 (``signoff sim signoff/notch.toml unit --corner ss_m40``, row unit_switch_drop). The rgyr row's margin is taken on the model's figure times 1.1, because a design with a cross-coupled excess of 0.05 read Re Z in ngspice AC up to 15 % above the model at tt_27 and 5.5 % at ff_85, where its go, a difference of the loads' gm, was up to 9 % low. For the chosen design (no excess) the model and ngspice agree within 2 % (below).
+Two allowances sit in the model. The switches are sized for the 5 mV budget at ss_m40 on the full rail, keeping a twentieth in hand, with their schematic drop taken 1.9 times for the wiring, the largest extracted over schematic ratio of the units drawn so far: 1.52 for the first gm_unit, 1.89 for a unit in 2.5 um fingers with 6 um bus bands, and with the 10 um bands of layout/gm_unit.tcl 1.40 for a unit of 67 switch fingers and 1.79 for one of 136, whose rails are longer. The chosen unit, with 170, dropped 4.76 mV after extraction at ss_m40 (``signoff sim signoff/notch.toml unit --corner ss_m40``, row unit_switch_drop), 2.56 mV on the schematic. The rgyr row's margin is taken on the model's figure times 1.05 + 0.45 (F - 1), where F is the unit's cancellation at its worst corner, its go without the cross-coupled pair over its go with it. Without excess (F of 1) the model's Re Z agreed with ngspice AC of the notch core within 4 %. With an excess of 0.05 (F of 1.4 to 1.9) go is a difference of the loads' gm, and ngspice read the worst Re Z at full Gm up to 1.33 times the model's. For the chosen unit F is 1.92 and the allowance 1.45 (1.42 in the sizer's own report, which takes F at size 1).
 
 The trade-off
 -------------
 
-The five realized candidates of the same run:
+The realized candidates of the same run (the others were passed over, because their screening margin lay under the chosen one's realized margin):
 
 .. list-table::
    :header-rows: 1
@@ -139,51 +139,33 @@ The five realized candidates of the same run:
      - Outcome
    * - 0.5
      - 0
-     - 6 + 11
-     - 6
-     - 22.5
-     - 58.6
-     - 3.8
-     - 154,022
-     - Rgyr over its allowance (22.5 times 1.1 is above 25)
+     - 6 + 9
+     - 7
+     - 23.5
+     - 58.8
+     - 2.9
+     - 161,048
+     - meets every row with a least margin of 1.01 (Rgyr)
    * - 0.5
      - 0.05
-     - 4 + 5
-     - 11
-     - 17.8
-     - 0.91
-     - 1.8
-     - 152,038
-     - fails the 3-sigma low point at ss_m40
-   * - 0.35
-     - 0
-     - 3 + 14
-     - 3
-     - 17.1
-     - 34.7
-     - 23.6
-     - 208,154
-     - over the area
-   * - 0.35
-     - 0.05
-     - 2 + 10
-     - 4
-     - 18.4
-     - 3.5
-     - 1.9
-     - 195,064
-     - Rgyr over its allowance with the step bank, area margin 1.03
+     - 5 + 5
+     - 12
+     - 14.9
+     - 3.49
+     - 4.9
+     - 177,334
+     - chosen, least margin 1.13 (area)
    * - 0.5
      - 0
-     - 6 + 12
-     - 6
-     - 22.0
-     - 59.5
-     - 3.5
-     - 160,365
-     - chosen
+     - 5 + 11
+     - 7
+     - 17.6
+     - 61.5
+     - 19.3
+     - 153,703
+     - range-only bank, misses the step row
 
-The L 0.5 um units win because their inverter's gm/gds is 1.4 to 1.9 times that of L 0.35 um units on a 0.9 V rail (31.1 against 20.0 at tt_27, 27.4 against 14.3 at ff_85, from ``bin/pumgy lookup inverter_CORNER gm/gds -l L -rail 0.9``), while their self-loaded notch still clears 80 MHz with Cnotch to spare. No L 0.7 um structure reaches both ends of the range: its own capacitance keeps the full-Gm notch under the top, or the 1 plus 1 word cannot be brought down, and e of 0.1 and above latches at L 0.7 um (0.15 at L 0.5 um). Q-enhancement lowers Rgyr but amplifies mismatch into the 1 plus 1 word's Re Z. The 4 + 5 candidate with e = 0.05 has the lowest Rgyr, and its 3-sigma low point is 0.91 ohm at ss_m40, so the chosen design has no excess. Filling the steps between Gm words costs Rgyr, because the bank that does it sits at G at full Gm too. The chosen design spends its Rgyr margin on that and meets the tune_step stretch row.
+The L 0.5 um units win because their inverter's gm/gds is 1.4 to 1.9 times that of L 0.35 um units on a 0.9 V rail (31.1 against 20.0 at tt_27, 27.4 against 14.3 at ff_85, from ``bin/pumgy lookup inverter_CORNER gm/gds -l L -rail 0.9``), while their self-loaded notch still clears 80 MHz with Cnotch to spare. No L 0.7 um structure reaches both ends of the range: its own capacitance keeps the full-Gm notch under the top, or the 1 plus 1 word cannot be brought down, and an excess of 0.1 and above latches at L 0.7 um (0.15 at L 0.5 um). A cross-coupled excess of 0.05 roughly halves go and so lowers Rgyr, which leaves room for a 4-bit bank that fills the steps between Gm words, but it amplifies mismatch into the 1 plus 1 word's Re Z (3.49 ohm at the 3-sigma low point, against 59 ohm without excess) and costs the larger model allowance. Filling the steps costs Rgyr, because the bank that does it sits at G at full Gm too.
 
 Checks
 ------
@@ -191,8 +173,8 @@ Checks
 tests/sizer.test holds the sizer to other methods and to its own edges.
 
 - The gyrator model against the equation module's linear AC (ngspice) at the paper's point, with and without 10 pF at P: notch within 0.5 % and Re Z within 1 %. A resistance in series with Cgyr raises Re Z by 2 Rs Cg / Cn within 2 %.
-- The unit model against the unit bench (benches/gm_unit.sp with its regulated rail at the predicted vddg) on the committed schematic. At tt_27 the model gives gm 1.122 mS, go 68.8 uS and 124.3 uA where the bench gives 1.117 mS, 68.5 uS and 123.3 uA; at ff_85 1.320 mS, 119.3 uS and 173.0 uA against 1.304 mS, 117.1 uS and 170.1 uA. The limits are 5 % on gm and current and 15 % on go.
-- The model's notch against ngspice AC of the transistor units (benches/sizer_check.sp, Cnotch and the bank ideal at the model's values, vddg at the predicted rail) for the full-Gm and 1 plus 1 words with the bank off and on at tt_27, ss_m40 and ff_85. The notch agrees within 1.0 % and Re Z within 2.1 % (for example 22.0 against 22.0 ohm at ff_85, full Gm, bank on). The limits are 3 % and the allowance of 10 %.
+- The unit model against the unit bench (benches/gm_unit.sp with its regulated rail at the predicted vddg) on the committed schematic. At tt_27 the model gives gm 2.244 mS, go 81.1 uS and 251.7 uA where the bench gives 2.231 mS, 88.6 uS and 248.9 uA; at ff_85 2.640 mS, 173.0 uS and 350.5 uA against 2.604 mS, 177.4 uS and 343.1 uA. The limits are 5 % on gm and current and 15 % on go.
+- The model's notch against ngspice AC of the transistor units (benches/sizer_check.sp, Cnotch and the bank ideal at the model's values, vddg at the predicted rail) for the full-Gm and 1 plus 1 words with the bank off and on at tt_27, ss_m40 and ff_85. The notch must agree within 3 %, the model's worst Re Z at full Gm times its allowance must cover ngspice's, and the model must not read Re Z more than 3 % above ngspice at any of the words.
 - The worst corner of each row picked with unequal values in both orders, a maximum and a minimum one step inside and outside their limits, a word without a notch failing its row, a range of 25 to 800 MHz (no candidate, best figure about 565 MHz, no file written), a garbled or negative target, an unknown option or corner, a missing table and a limits file without a row's bound.
 
-The full transistor cross-check of the notch core, with its MiM units and bank switches at all seven corners, comes with the notch core netlists.
+The transistor cross-check of the whole notch core, with its MiM units and bank switches at all seven corners, is in doc/notch_core.rst.
