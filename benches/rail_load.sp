@@ -17,6 +17,10 @@ ven_off en_off 0 0
 venb_off enb_off 0 {vdd}
 vhold hold 0 {vdd/2}
 
+* KLU takes the three extracted units' operating points about a quarter
+* faster than SPARSE (tt_27: 156 against 205 s, figures equal to 1e-4)
+.option klu
+
 * For each rail the operating point is taken at the rail and 10 mV either
 * side of it. The slope of xon's supply current over those 20 mV is the
 * conductance that one unit presents to the rail while its common mode

@@ -16,7 +16,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - Eq. (2) is exact only where Cgyr equals Cnotch. At 90 pF per half against 40 pF (ss -40 C, u = 5 mS) the loss is about 38 ohm (linear AC 36.8 to 38.3 ohm) where eq. (2) gives 20 ohm, and 10 pF at P raises it to about 46 ohm against the 25 ohm row.
      - The sizer uses the full expression 2 (Go1 + Go2 Cg/Cn) / (Gm1 Gm2) with the capacitance at P, keeps the largest per-half Cgyr at or below Cnotch and favours a long L for Gm2.
-     - tests/equations.test checks the full expression against ngspice AC on the linear gyrator at Cg/Cn of 0.25 (3.354 against 3.352 ohm), 1 (eq. (2), 7.667 against 7.663 ohm) and 2.25 (14.854 against 14.846 ohm), and with 10 pF at P (4.792 against 4.791 ohm), each to 1 % (doc/equations.rst). At a point like the review's (Rgyr 20 ohm by eq. (2), 90 pF against 40 pF, 10 pF at P) the module gives 50.0 ohm and AC 50.3 ohm, above the review's estimate of about 46 ohm. The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
+     - tests/equations.test checks the full expression against ngspice AC on the linear gyrator at Cg/Cn of 0.25 (3.354 against 3.352 ohm), 1 (eq. (2), 7.667 against 7.663 ohm) and 2.25 (14.854 against 14.846 ohm), and with 10 pF at P (4.792 against 4.791 ohm), each to 1 % (Equations of the notch and the TIA, Cross-check results). At a point like the review's (Rgyr 20 ohm by eq. (2), 90 pF against 40 pF, 10 pF at P) the module gives 50.0 ohm and AC 50.3 ohm, above the review's estimate of about 46 ohm. The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
    * - DR2
      - high
      - The planned 1 % linear cross-check at the paper's worked point (Cg 10 pF, Cn 40 pF) could not pass. AC gives 3.35 ohm and eq. (2) 7.67 ohm, while eq. (2) without its factor 2 gives 3.83 ohm and comes closer.
@@ -36,7 +36,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
      - Device tables with a VDS axis, the trip-point table swept over its rail from 0.6 to 1.2 V, and gm and go for the transistor cross-check taken from an ngspice operating point of the unit at each corner.
-     - The device tables (tests/cases/tables, doc/tables.rst) have a VDS axis from 0.1 to 1.2 V, and the trip-point inverter table sweeps its rail from 0.6 to 1.2 V at every corner. tests/tables.test checks one entry at VDS 0.3 V (nfet_01v8_lvt and pfet_01v8_lvt, L 0.5 um, tt 27 C) against a separate ngspice operating point; the worst difference was 3.6e-6 against the 1 % allowed. Step 5 builds the transistor cross-check.
+     - The device tables (tests/cases/tables; Device, inverter and kit tables) have a VDS axis from 0.1 to 1.2 V, and the trip-point inverter table sweeps its rail from 0.6 to 1.2 V at every corner. tests/tables.test checks one entry at VDS 0.3 V (nfet_01v8_lvt and pfet_01v8_lvt, L 0.5 um, tt 27 C) against a separate ngspice operating point; the worst difference was 3.6e-6 against the 1 % allowed. Step 5 builds the transistor cross-check.
    * - DR6
      - medium
      - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
@@ -46,7 +46,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
      - The plan's range and area were redone with the kit's corner values and the regulated gm spread, giving two Cnotch of about 54 pF and about 92 pF of bank MiM (about 130,000 um2 with pitch). The sizer reports area and explores a smaller unit gm at a longer L, and the MiM rules are checked for what may sit under capm.
-     - The sizer (doc/sizing.rst) takes the MiM corner from the kit at every corner and estimates the area with the kit generator's MiM pitch and a ring of dummy units. For the chosen design it gives 177,334 um2, and for gm_unit 8,689 um2 against 8,720 um2 from signoff. Step 8 draws the whole notch for the area row and compares the estimate with signoff's area figure (see `Open points`_).
+     - The sizer (Sizing the notch) takes the MiM corner from the kit at every corner and estimates the area with the kit generator's MiM pitch and a ring of dummy units. For the chosen design it gives 177,334 um2, and for gm_unit 8,689 um2 against 8,720 um2 from signoff. Step 8 draws the whole notch for the area row and compares the estimate with signoff's area figure (see `Open points`_).
    * - DR8
      - high
      - The conversion is the magnitude of a near zero-mean ratio, and its logarithm has a long tail toward very good samples. Mean plus three sigma of the dB values sits about 23 dB above the per-component sigma and would demand a sigma of 0.068 %.
@@ -61,7 +61,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.
      - Both statistical rows share one bench, transients are short, word sweeps loop inside one ngspice run, and the spread fault is release-only.
-     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. With the unit bench at seven corners, the layout check and its faults, the tables and the equations it took 78 s on 8 cores and 137 s held to two cores (`taskset -c 0,1 bash .ci/run`), 80 s of which was the unit bench. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. With the sizer, the new tables and the sized gm_unit, .ci/run on a clean clone held to two cores took 485 s, of which the tests took 96 s and signoff's benches 373 s, most of it the unit and rail-load benches on the extracted unit at seven corners. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
+     - CI (.ci/run, then make check) runs the whole build, the tests and signoff. With gm_unit alone, .ci/run on a clean clone took 18 s on an 8-core machine, of which `signoff run signoff/notch.toml` took about 15 s. With the unit bench at seven corners, the layout check and its faults, the tables and the equations it took 78 s on 8 cores and 137 s held to two cores (`taskset -c 0,1 bash .ci/run`), 80 s of which was the unit bench. One ngspice run of the extracted gm_unit at ss -40 C (the switch bench, wire resistance included) took 2.9 s, and one ngspice start on the kit's combined library (sky130.lib.spice, one device, tt) took 5.4 to 8.7 s. Each later landing records its own times. With the sizer, the new tables and the sized gm_unit, .ci/run on a clean clone held to two cores took 485 s, of which the tests took 96 s and signoff's benches 373 s, most of it the unit and rail-load benches on the extracted unit at seven corners. The resized unit (junction capacitance in the tables, 170 footer fingers) extracts to 37,616 resistors against 19,500 before, and .ci/run held to two cores took 1294 s, of which signoff's benches took 1170 s; one rail-load run of the three extracted units at tt_27 took 205 s with SPARSE and 156 s with KLU, so that bench now uses KLU. One extracted mismatch sample cannot be timed until the mismatch bench exists (step 5, after extraction in step 8).
 
 Second review: the rail regulator
 ---------------------------------
@@ -106,7 +106,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
      - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
-     - The sizer (doc/sizing.rst) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test, doc/notch_core.rst) agrees with the sizer within 1.3 % in frequency; its Re Z at full Gm reads 1 to 2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
+     - The sizer (Sizing the notch) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test; notch_core and cgyr_bank, Transistor cross-check) agrees with the sizer within 1.3 % in frequency; its Re Z at full Gm reads 1 to 2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
    * - R3.1
      - high
      - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.
@@ -121,7 +121,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
      - The sizer bounds the cancellation by the 3-sigma low point of Re Z at the lowest word and the smallest Cgyr word, and the mismatch bench steps to that word in the same ngspice runs and fails any sample below 1 ohm.
-     - The sizer bounds the low point with the mismatch table (doc/sizing.rst). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
+     - The sizer bounds the low point with the mismatch table (Sizing the notch, The gyrator model). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
    * - R3.4
      - medium
      - At ss -40 C the loop is saturated and the pass device is in triode, so the loop gain is about -41 dB and never crosses unity. A bench that demands a phase margin there either always fails or skips.

@@ -36,7 +36,7 @@ The inner rails vtop (header drain, pMOS sources) and vbot (footer drain, nMOS s
 Sizes
 -----
 
-The sizes come from the sizer (``bin/pumgy size``, doc/sizing.rst) and live in design/notch.tcl, from which bin/pumgy writes cells/gm_unit.spice and layout/gm_unit.tcl draws the layout. Every device is drawn in the fingers of the sizer's inverter table, 2.5 um for the nMOS and 5 um for the pMOS, because the kit bins its models by finger width.
+The sizes come from the sizer (``bin/pumgy size``; Sizing the notch) and live in design/notch.tcl, from which bin/pumgy writes cells/gm_unit.spice and layout/gm_unit.tcl draws the layout. Every device is drawn in the fingers of the sizer's inverter table, 2.5 um for the nMOS and 5 um for the pMOS, because the kit bins its models by finger width.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ The first gm_unit, hand-set from the plan's early budget at L 0.7 um with 16 fin
 Characterisation after extraction
 ---------------------------------
 
-benches/gm_unit.sp holds the four signal ports of one unit at its trip point and measures, at the full rail and at a lower rail standing for the regulated one (vreg, 0.9 V in the deck), the differential transconductance gm, the differential output conductance go, the supply current, the header and footer drops and the output common mode. gm is the short-circuit differential output current over the differential input voltage at 1 kHz, which for a Nauta unit is the gm of one input inverter, and go is signed so that a cross-coupled pair stronger than the diode loads shows as negative. The figures below are from `make check` (its `signoff run signoff/notch.toml`, rows unit_*) on the netlist extracted with wire resistance. They are stretch rows, printed and not judged, except unit_switch_drop, a gating row of the project's configuration that holds the drop at ss -40 C to 5 mV.
+benches/gm_unit.sp holds the four signal ports of one unit at its trip point and measures, at the full rail and at a lower rail standing for the regulated one (vreg, 0.9 V in the deck), the differential transconductance gm, the differential output conductance go, the supply current, the header and footer drops and the output common mode. gm is the short-circuit differential output current over the differential input voltage at 1 kHz, which for a Nauta unit is the gm of one input inverter, and go is signed so that a cross-coupled pair stronger than the diode loads shows as negative. The figures below are from `make check` (its `signoff run signoff/notch.toml`, rows unit_*), run by .ci/run on a clean clone of this design, on the netlist extracted with wire resistance. The rail load rows were taken with SPARSE, before benches/rail_load.sp chose KLU, which moved the tt_27 figures by at most 1e-4 of their value (the only corner compared). They are stretch rows, printed and not judged, except unit_switch_drop, a gating row of the project's configuration that holds the drop at ss -40 C to 5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -116,139 +116,139 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
    * - gm
      - 1.2 V
      - mS
-     - 4.36
-     - 2.53
-     - 5.26
-     - 0.995
-     - 3.85
-     - 4.7
-     - 6.59
+     - 8.61
+     - 4.99
+     - 10.4
+     - 1.98
+     - 7.64
+     - 9.22
+     - 12.9
 
    * - gm
      - 0.9 V
      - mS
-     - 0.793
-     - 0.139
-     - 1.75
-     - 0.0313
-     - 0.862
-     - 0.507
-     - 2.92
+     - 1.58
+     - 0.277
+     - 3.48
+     - 0.0625
+     - 1.72
+     - 1.01
+     - 5.77
 
    * - go
      - 1.2 V
      - uS
-     - 220
-     - 127
-     - 295
-     - 53.6
-     - 196
-     - 232
-     - 442
+     - 188
+     - 118
+     - 280
+     - 57.1
+     - 173
+     - 192
+     - 492
 
    * - go
      - 0.9 V
      - uS
-     - 51.1
-     - 9.24
-     - 112
-     - 1.84
-     - 54.9
-     - 33.9
-     - 214
-
-   * - supply current
-     - 1.2 V
-     - uA
-     - 698
-     - 273
-     - 1.09e+03
-     - 91.8
-     - 676
-     - 628
-     - 1.6e+03
-
-   * - supply current
-     - 0.9 V
-     - uA
-     - 84.2
-     - 10.8
-     - 241
-     - 2.13
-     - 104
-     - 43.7
-     - 470
-
-   * - header plus footer drop
-     - 1.2 V
-     - mV
-     - 32.5
-     - 11.2
-     - 56
-     - 4.13
-     - 37.5
-     - 23.8
-     - 76.8
-
-   * - header plus footer drop
-     - 0.9 V
-     - mV
-     - 5.15
-     - 0.627
-     - 15.5
-     - 0.152
-     - 7.56
-     - 2.2
-     - 27.6
-
-   * - header drop
-     - 1.2 V
-     - mV
-     - 19.7
-     - 7.09
-     - 32.8
-     - 2.67
-     - 22.2
-     - 15
-     - 44.8
-
-   * - header drop
-     - 0.9 V
-     - mV
-     - 3.62
-     - 0.467
-     - 10.4
-     - 0.119
-     - 5.22
-     - 1.59
-     - 18.3
-
-   * - footer drop
-     - 1.2 V
-     - mV
+     - 67.9
      - 12.7
-     - 4.08
-     - 23.2
-     - 1.45
-     - 15.3
-     - 8.86
-     - 32.1
+     - 140
+     - 2.44
+     - 71.9
+     - 47.1
+     - 277
+
+   * - supply current
+     - 1.2 V
+     - uA
+     - 1.38e+03
+     - 544
+     - 2.17e+03
+     - 184
+     - 1.35e+03
+     - 1.24e+03
+     - 3.16e+03
+
+   * - supply current
+     - 0.9 V
+     - uA
+     - 170
+     - 21.7
+     - 485
+     - 4.28
+     - 211
+     - 87.8
+     - 943
+
+   * - header plus footer drop
+     - 1.2 V
+     - mV
+     - 36.6
+     - 13.1
+     - 61.7
+     - 4.76
+     - 40.7
+     - 28.4
+     - 85.6
+
+   * - header plus footer drop
+     - 0.9 V
+     - mV
+     - 5.48
+     - 0.676
+     - 16.3
+     - 0.156
+     - 7.78
+     - 2.46
+     - 29.6
+
+   * - header drop
+     - 1.2 V
+     - mV
+     - 22
+     - 8.11
+     - 36
+     - 2.98
+     - 23.9
+     - 17.4
+     - 49.8
+
+   * - header drop
+     - 0.9 V
+     - mV
+     - 3.7
+     - 0.476
+     - 10.6
+     - 0.115
+     - 5.18
+     - 1.68
+     - 19
+
+   * - footer drop
+     - 1.2 V
+     - mV
+     - 14.7
+     - 5.03
+     - 25.7
+     - 1.78
+     - 16.8
+     - 11
+     - 35.8
 
    * - footer drop
      - 0.9 V
      - mV
-     - 1.52
-     - 0.16
-     - 5.05
-     - 0.0337
-     - 2.34
-     - 0.612
-     - 9.27
+     - 1.79
+     - 0.201
+     - 5.68
+     - 0.0412
+     - 2.59
+     - 0.78
+     - 10.6
 
    * - output common mode
      - 1.2 V
      - mV
-     - 622
+     - 623
      - 597
      - 646
      - 575
@@ -260,9 +260,9 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
      - 0.9 V
      - mV
      - 500
-     - 472
+     - 471
      - 523
-     - 447
+     - 446
      - 501
      - 494
      - 542
@@ -270,72 +270,73 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
    * - rail load, enabled
      - 0.9 V
      - mS
-     - 0.765
-     - 0.14
-     - 1.58
-     - 0.0319
-     - 0.825
-     - 0.498
-     - 2.5
+     - 1.54
+     - 0.281
+     - 3.18
+     - 0.0644
+     - 1.66
+     - 0.999
+     - 4.96
 
    * - rail load, enabled
      - 1.0 V
      - mS
-     - 1.51
-     - 0.424
-     - 2.4
-     - 0.115
-     - 1.47
-     - 1.25
-     - 3.35
+     - 3.02
+     - 0.852
+     - 4.78
+     - 0.233
+     - 2.96
+     - 2.49
+     - 6.6
 
    * - rail load, enabled
      - 1.2 V
      - mS
-     - 3.57
-     - 2.27
-     - 4.08
-     - 0.951
-     - 3.14
-     - 3.92
-     - 4.86
+     - 6.99
+     - 4.47
+     - 7.98
+     - 1.9
+     - 6.22
+     - 7.56
+     - 9.34
 
    * - rail load, disabled
      - 0.9 V
      - uS
-     - 0.00111
-     - 0.000125
-     - 0.0893
-     - 0.00012
-     - 0.00799
-     - 0.000146
-     - 1
+     - 0.00271
+     - 0.000262
+     - 0.223
+     - 0.000253
+     - 0.0199
+     - 0.000308
+     - 2.5
 
    * - rail load, disabled
      - 1.0 V
      - uS
-     - 0.0155
-     - 0.000136
-     - 0.874
-     - 0.000124
-     - 0.0789
-     - 0.000574
-     - 9.04
+     - 0.0385
+     - 0.000283
+     - 2.17
+     - 0.000259
+     - 0.196
+     - 0.00138
+     - 22.4
 
    * - rail load, disabled
      - 1.2 V
      - uS
-     - 3.09
-     - 0.0111
-     - 54.9
-     - 0.000358
-     - 6.47
-     - 0.47
-     - 323
+     - 7.65
+     - 0.0277
+     - 136
+     - 0.000847
+     - 16
+     - 1.17
+     - 790
 
-At the full rail gm spreads by 6.6 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C on the full rail the extracted unit gives 4.36 mS where the schematic gives 4.60 mS (``signoff sim signoff/notch.toml unit --corner tt_27 --schematic``), and the drop grows from 25.2 mV to 32.5 mV. The drops at the regulated rail (up to 28 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have. The rail load rows come from benches/rail_load.sp, which the second review's cases R2.1 and R2.2 use (doc/design_review.rst).
 
-tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C, at the full rail and at the bench's regulated rail (its ``.param vreg``). Its gm agrees with the slope of a DC sweep of the differential input (4.5981 against 4.5981 mS at 1.2 V, 0.8042 against 0.8045 mS at 0.9 V) and with the gm of INV1 from an operating point, each to 1 %. Its go agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values, the conductance that outp sees with the inputs at AC ground. Its header and footer drops agree within 3 % with each switch's on-resistance, from a simulation of that switch alone at the same rail, times the bench's supply current. Its trip points equal those of the unit with its outputs free and its inputs following them, to 0.1 %.
+At the full rail gm spreads by 6.5 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C on the full rail the extracted unit gives 8.61 mS where the schematic gives 9.39 mS (``signoff sim signoff/notch.toml unit --corner tt_27 --schematic``), and the drop grows from 20.9 mV to 36.6 mV. The drops at the regulated rail (up to 30 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have. The rail load rows come from benches/rail_load.sp, which the second review's cases R2.1 and R2.2 use (Design review findings).
+
+tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C, at the full rail and at the bench's regulated rail (its ``.param vreg``). Its gm agrees with the slope of a DC sweep of the differential input (9.3883 against 9.3884 mS at 1.2 V, 1.6195 against 1.6199 mS at 0.9 V, from the test's own simulations, run once on this design outside the suite to read the figures) and with the gm of INV1 from an operating point, each to 1 %. Its go agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values, the conductance that outp sees with the inputs at AC ground. Its header and footer drops agree within 3 % with each switch's on-resistance, from a simulation of that switch alone at the same rail, times the bench's supply current. Its trip points equal those of the unit with its outputs free and its inputs following them, to 0.1 %.
 
 Layout
 ------

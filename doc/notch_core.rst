@@ -53,7 +53,7 @@ tests/transistor.test holds the sizer's model and the paper's equations to ngspi
      - -2.2 %
      - +422 %, a listed miss
 
-The sizer's notch frequency meets its target everywhere. Its Re Z misses at the full-Gm words, where the unit's cross-coupled excess of 0.05 leaves go a difference of the loads' gm, about half of what it would be without it. The model's go is low by a few percent of the larger, uncancelled figure, and Re Z at full Gm (2 to 16 ohm) is mostly go, so the model reads it 1 to 2 ohm low (2.4 against 3.9 ohm at tt_27 with the bank off). The rgyr row takes the model's worst Re Z at full Gm times an allowance for this (1.05 + 0.45 (F - 1), 1.45 for this unit, doc/sizing.rst), and transistor-3.3 holds that product to ngspice's worst at every corner. A design without excess agreed within 4 % at every case (doc/sizing.rst).
+The sizer's notch frequency meets its target everywhere. Its Re Z misses at the full-Gm words, where the unit's cross-coupled excess of 0.05 leaves go a difference of the loads' gm, about half of what it would be without it. The model's go is low by a few percent of the larger, uncancelled figure, and Re Z at full Gm (2 to 16 ohm) is mostly go, so the model reads it 1 to 2 ohm low (2.4 against 3.9 ohm at tt_27 with the bank off). The rgyr row takes the model's worst Re Z at full Gm times an allowance for this (1.05 + 0.45 (F - 1), 1.45 for this unit; Sizing the notch, The search), and transistor-3.3 holds that product to ngspice's worst at every corner. A design without excess agreed within 4 % at every case (doc/sizing.rst).
 
 The equations miss Re Z at most words. They leave out the units' gate-drain coupling, whose feedforward in y21 takes a large part of Re Z away at full Gm near 100 MHz: on a design without excess the sizer's model without that coupling gave 20.7 ohm at tt_27 with the bank off, as the equations gave 20.8 ohm, where AC gave 10.1 ohm. They also leave out the conductance of the disabled units, which at ff_85 raised Re Z of the 1 plus 1 words by about a quarter on that design. The sizer's model holds both. Why the equations read the 1 plus 1 words 10 to 25 % high at the other corners is not analysed yet.
 
@@ -68,22 +68,22 @@ Some of the figures of the same run:
      - Sizer
    * - ss_85
      - 5 plus 5, bank off
-     - 85.6 MHz, 5.6 ohm
+     - 85.8 MHz, 5.6 ohm
      - 85.3 MHz, 3.7 ohm
    * - ff_m40
      - 1 plus 1, bank on
-     - 22.9 MHz, 48.9 ohm
+     - 22.9 MHz, 48.8 ohm
      - 23.2 MHz, 43.3 ohm
    * - ff_85
      - 5 plus 5, bank on
-     - 96.6 MHz, 16.0 ohm
+     - 96.8 MHz, 16.0 ohm
      - 97.7 MHz, 14.5 ohm
    * - ss_m40
      - 1 plus 1, bank on
-     - 14.6 MHz, 52.5 ohm
+     - 14.7 MHz, 52.4 ohm
      - 14.5 MHz, 48.0 ohm
 
-The highest notch of the lowest corner (ss_85) and the lowest notch of the highest corner (ff_m40) bracket the 25 to 80 MHz range with the sizer's margin, and the worst Re Z at full Gm (ff_85 with the bank on) is 16.0 ohm against the 25 ohm row, on the schematic. The same run covers the design review's DR6 case, the 1 plus 1 word with the bank on at ss_m40 swept from 1 MHz to 1 GHz. In this design its least ``|Z|`` lies 1.2 % below its series resonance (14.45 against 14.63 MHz), not at the sweep's edge as in the review's case, and the bench reports the resonance.
+The highest notch of the lowest corner (ss_85) and the lowest notch of the highest corner (ff_m40) bracket the 25 to 80 MHz range with the sizer's margin, and the worst Re Z at full Gm (ff_85 with the bank on) is 16.0 ohm against the 25 ohm row, on the schematic. The same run covers the design review's DR6 case, the 1 plus 1 word with the bank on at ss_m40 swept from 1 MHz to 1 GHz. In this design its least ``|Z|`` lies 1.0 % above its series resonance (14.79 against 14.65 MHz), not at the sweep's edge as in the review's case, and the bench reports the resonance.
 
 tests/bank.test holds bits 0 and 2 of the bank on and off in a bench (benches/bank_switch.sp) that drives G+ and G- in antiphase at 50 MHz, at tt_27, ss_m40 and ff_85. With the bit on, the switch's resistance from the voltage across it and the current through its capacitor agrees with the switch alone at 1 mV (a DC operating point) within 0.12 %, for example 222.8 against 223.0 ohm for bit 0 at tt_27. With the bit off, the capacitance of the switch node agrees within 1e-6 with a hand sum of the devices' operating-point capacitances on both nodes (drain, junction and overlap, and the drain-source coupling), 4.71 fF for bit 0 at tt_27.
 

@@ -1,7 +1,7 @@
 Sizing the notch
 ================
 
-``bin/pumgy size`` turns the specification's rows into design/notch.tcl: the gm_unit sizes, the unit counts of Gm1 and Gm2, Cnotch, the Cgyr bank with its switches, the gm target that the regulator holds and the rail it is predicted to set at each corner, and the regulator's pass device. It reads only the committed tables (doc/tables.rst) and runs no simulation, so a search takes a few seconds. The default target is read from signoff/notch.limits.toml. Options set another one, for example ``bin/pumgy size -low 20 -rgyr 20 -corners "tt_27 ss_m40 ff_85"``, and ``-out`` writes the design file elsewhere. ``make design`` writes build/design/notch.tcl, and signoff compares it with the committed file.
+``bin/pumgy size`` turns the specification's rows into design/notch.tcl: the gm_unit sizes, the unit counts of Gm1 and Gm2, Cnotch, the Cgyr bank with its switches, the gm target that the regulator holds and the rail it is predicted to set at each corner, and the regulator's pass device. It reads only the committed tables (Device, inverter and kit tables) and runs no simulation, so a search takes a few seconds. The default target is read from signoff/notch.limits.toml. Options set another one, for example ``bin/pumgy size -low 20 -rgyr 20 -corners "tt_27 ss_m40 ff_85"``, and ``-out`` writes the design file elsewhere. ``make design`` writes build/design/notch.tcl, and signoff compares it with the committed file.
 
 The chosen design
 -----------------
@@ -84,7 +84,7 @@ The rail that holds the target is 1.19 V at ss_m40 (the regulator is saturated t
 The gm target
 -------------
 
-The regulator holds one unit's gm at a fixed multiple of 1/R of a poly reference. At ss -40 C the supply cannot reach that gm, so the loop saturates and the pass device, header and footer drop at most 10 mV together (the plan's "Rail regulator"). The target u is therefore the unit's gm at ss_m40 on a 1.19 V inverter rail, taken from the trip-point inverter table (0.1627 mS for the table's inverter at L 0.5 um, 1.952 mS for the chosen unit of twelve of them). At the other corners the target moves with the reference resistor, as R(ss_m40) over R(corner), read from the resistor tables: 1.149 at tt, 1.352 at ff and 1.000 at ss_85. The reference is res_xhigh_po in series with the share of res_high_po that cancels the slope from -40 C to 85 C at tt. In ngspice that share is 2.8 %, because the kit's res_xhigh_po body is a voltage-dependent behavioural resistor there and ngspice drops the model's temperature coefficients, so res_xhigh_po moves by only -0.03 % over temperature (doc/tables.rst). The pair therefore cancels the simulator's coefficients, not those of silicon.
+The regulator holds one unit's gm at a fixed multiple of 1/R of a poly reference. At ss -40 C the supply cannot reach that gm, so the loop saturates and the pass device, header and footer drop at most 10 mV together (the plan's "Rail regulator"). The target u is therefore the unit's gm at ss_m40 on a 1.19 V inverter rail, taken from the trip-point inverter table (0.1627 mS for the table's inverter at L 0.5 um, 1.952 mS for the chosen unit of twelve of them). At the other corners the target moves with the reference resistor, as R(ss_m40) over R(corner), read from the resistor tables: 1.149 at tt, 1.352 at ff and 1.000 at ss_85. The reference is res_xhigh_po in series with the share of res_high_po that cancels the slope from -40 C to 85 C at tt. In ngspice that share is 2.8 %, because the kit's res_xhigh_po body is a voltage-dependent behavioural resistor there and ngspice drops the model's temperature coefficients, so res_xhigh_po moves by only -0.03 % over temperature (Device, inverter and kit tables, Poly resistor tables). The pair therefore cancels the simulator's coefficients, not those of silicon.
 
 The unit model
 --------------
@@ -173,8 +173,8 @@ Checks
 tests/sizer.test holds the sizer to other methods and to its own edges.
 
 - The gyrator model against the equation module's linear AC (ngspice) at the paper's point, with and without 10 pF at P: notch within 0.5 % and Re Z within 1 %. A resistance in series with Cgyr raises Re Z by 2 Rs Cg / Cn within 2 %.
-- The unit model against the unit bench (benches/gm_unit.sp with its regulated rail at the predicted vddg) on the committed schematic. At tt_27 the model gives gm 2.244 mS, go 81.1 uS and 251.7 uA where the bench gives 2.231 mS, 88.6 uS and 248.9 uA; at ff_85 2.640 mS, 173.0 uS and 350.5 uA against 2.604 mS, 177.4 uS and 343.1 uA. The limits are 5 % on gm and current and 15 % on go.
+- The unit model against the unit bench (benches/gm_unit.sp with its regulated rail at the predicted vddg) on the committed schematic. At tt_27 the model gives gm 2.244 mS, go 81.1 uS and 251.7 uA where the bench gives 2.234 mS, 88.7 uS and 249.4 uA; at ff_85 2.640 mS, 173.0 uS and 350.5 uA against 2.609 mS, 178.0 uS and 344.0 uA. The limits are 5 % on gm and current and 15 % on go.
 - The model's notch against ngspice AC of the transistor units (benches/sizer_check.sp, Cnotch and the bank ideal at the model's values, vddg at the predicted rail) for the full-Gm and 1 plus 1 words with the bank off and on at tt_27, ss_m40 and ff_85. The notch must agree within 3 %, the model's worst Re Z at full Gm times its allowance must cover ngspice's, and the model must not read Re Z more than 3 % above ngspice at any of the words.
 - The worst corner of each row picked with unequal values in both orders, a maximum and a minimum one step inside and outside their limits, a word without a notch failing its row, a range of 25 to 800 MHz (no candidate, best figure about 565 MHz, no file written), a garbled or negative target, an unknown option or corner, a missing table and a limits file without a row's bound.
 
-The transistor cross-check of the whole notch core, with its MiM units and bank switches at all seven corners, is in doc/notch_core.rst.
+The transistor cross-check of the whole notch core, with its MiM units and bank switches at all seven corners, is in notch_core and cgyr_bank, Transistor cross-check.

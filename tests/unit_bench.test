@@ -170,9 +170,9 @@ proc check_slope {rail {bench bench}} {
     compare [figure gm_ms $rail $bench] [dc_slope [supply $rail $bench] [trip $rail $bench]] 0.01
 }
 
-# The header's drop of 18 mV at the full rail bends the triode line by about
-# 1 % against the 1 mV resistance (0.2 % for its 3.3 mV at the regulated
-# rail), so the drops are held to 3 %.
+# The header's drop of 12.7 mV at the full rail bends the triode line by
+# about 0.8 % against the 1 mV resistance (0.15 % for its 2.5 mV at the
+# regulated rail), so the drops are held to 3 %.
 proc check_drop {switch rail {bench bench}} {
     set resistance [dict get [switch_resistance [supply $rail $bench]] ${switch}_ohm]
     compare [figure drop_${switch}_mv $rail $bench] \
