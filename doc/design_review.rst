@@ -106,7 +106,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
      - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
-     - The sizer (Sizing the notch) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test; notch_core and cgyr_bank, Transistor cross-check) agrees with the sizer within 1.3 % in frequency; its Re Z at full Gm reads 1 to 2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
+     - The sizer (Sizing the notch) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test; notch_core and cgyr_bank, Transistor cross-check) agrees with the sizer within 1.2 % in frequency; its Re Z at full Gm reads 1.0 to 2.2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
    * - R3.1
      - high
      - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.
