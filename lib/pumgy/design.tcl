@@ -254,16 +254,16 @@ proc ::pumgy::design::CheckRegulation {body supply} {
         pass [CheckSize "regulation pass" [dict get $body pass] {}]
 }
 
-# every key of a section, and only those
-proc ::pumgy::design::Keys {where body keys} {
+# every key of a section, and only those; noun names a key in the messages
+proc ::pumgy::design::Keys {where body keys {noun key}} {
     foreach key [dict keys $body] {
         if {$key ni $keys} {
-            error "$where: key $key is unknown, expected $keys"
+            error "$where: $noun $key is unknown, expected $keys"
         }
     }
     foreach key $keys {
         if {![dict exists $body $key]} {
-            error "$where: $key is missing"
+            error "$where: [expr {$noun eq "key" ? "" : "$noun "}]$key is missing"
         }
     }
 }
@@ -325,15 +325,8 @@ proc ::pumgy::design::CheckCell {cell body} {
         }
         set given [dict get $body $entry]
         IsDict "cell $cell $entry" $given
-        foreach side [dict keys $given] {
-            if {$side ni $sides} {
-                error "cell $cell $entry: side $side is unknown, expected $sides"
-            }
-        }
+        Keys "cell $cell $entry" $given $sides side
         foreach side $sides {
-            if {![dict exists $given $side]} {
-                error "cell $cell $entry: side $side is missing"
-            }
             dict set checked $entry $side \
                 [CheckSize "cell $cell $entry $side" [dict get $given $side] $pair]
         }

@@ -74,6 +74,22 @@ proc ::pumgy::gyrator::q {nodes cn x} {
     expr {$a2 * $d2 * $x * $x - ($a0 * $d2 + $a2 * $d0 - $a1 * $d1) * $x + $a0 * $d0}
 }
 
+# The root where a t^2 + b t + c, with c > 0, falls through zero, in the form
+# that avoids cancellation. Where a is positive both roots are positive and
+# this is the lower one, where a is negative this is the only positive one.
+# Returns {} where there is no such root.
+proc ::pumgy::gyrator::falling_root {a b c} {
+    set discriminant [expr {$b * $b - 4 * $a * $c}]
+    if {$discriminant < 0} {
+        return {}
+    }
+    set denominator [expr {-$b + sqrt($discriminant)}]
+    if {$denominator <= 0} {
+        return {}
+    }
+    expr {2 * $c / $denominator}
+}
+
 # The notch of the half circuit with Cnotch cn in series with node P: the
 # lowest frequency where Im Z rises through zero, and the differential port's
 # Re Z there (twice the half circuit's). With every admittance of the form
@@ -90,19 +106,10 @@ proc ::pumgy::gyrator::notch {nodes cn} {
         return {}
     }
 
-    # The root where Q falls through zero, in the form that avoids
-    # cancellation. Where the leading term is positive both roots are then
-    # positive and this is the lower one, where it is negative this is the
-    # only positive one.
-    set discriminant [expr {$qb * $qb - 4 * $qa * $qc}]
-    if {$discriminant < 0} {
+    set x [falling_root $qa $qb $qc]
+    if {$x eq {}} {
         return {}
     }
-    set denominator [expr {-$qb + sqrt($discriminant)}]
-    if {$denominator <= 0} {
-        return {}
-    }
-    set x [expr {2 * $qc / $denominator}]
     set w [expr {sqrt($x)}]
 
     # A and B = s Cn D at s = jw

@@ -476,15 +476,11 @@ proc ::pumgy::sizer::CgFor {nodes cn f} {
     # Q = a t^2 + b t + q0 with t = cg / step
     set a [expr {($q2 - 2 * $q1 + $q0) / 2.0}]
     set b [expr {$q1 - $q0 - $a}]
-    set discriminant [expr {$b * $b - 4 * $a * $q0}]
-    if {$discriminant < 0} {
+    set t [::pumgy::gyrator::falling_root $a $b $q0]
+    if {$t eq {}} {
         return {}
     }
-    set denominator [expr {-$b + sqrt($discriminant)}]
-    if {$denominator <= 0} {
-        return {}
-    }
-    expr {2 * $q0 / $denominator * $step}
+    expr {$t * $step}
 }
 
 # nodes with capacitance added at G
