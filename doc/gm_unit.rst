@@ -336,7 +336,7 @@ benches/gm_unit.sp holds the four signal ports of one unit at its trip point and
 
 At the full rail gm spreads by 6.5 times from ss -40 C to ff 85 C, the spread the rail regulator must take out. The 0.9 V column at ss -40 C is no operating point, because the regulator saturates there and the units see the full rail. go stays positive at every corner and rail, so the unit shows no negative conductance. Wire resistance costs gm: at tt 27 C on the full rail the extracted unit gives 8.61 mS where the schematic gives 9.39 mS (``signoff sim signoff/notch.toml unit --corner tt_27 --schematic``), and the drop grows from 20.9 mV to 36.6 mV. The drops at the regulated rail (up to 30 mV at ff 85 C) matter for the regulator, whose replica must see the same switches to regulate the gm that the units really have. The rail load rows come from benches/rail_load.sp, which the second review's cases R2.1 and R2.2 use (Design review findings).
 
-tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C, at the full rail and at the bench's regulated rail (its ``.param vreg``). Its gm agrees with the slope of a DC sweep of the differential input (9.3883 against 9.3884 mS at 1.2 V, 1.6195 against 1.6199 mS at 0.9 V, from the test's own simulations, run once on this design outside the suite to read the figures) and with the gm of INV1 from an operating point, each to 1 %. Its go agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values, the conductance that outp sees with the inputs at AC ground. Its header and footer drops agree within 3 % with each switch's on-resistance, from a simulation of that switch alone at the same rail, times the bench's supply current. Its trip points equal those of the unit with its outputs free and its inputs following them, to 0.1 %.
+tests/unit_bench.test holds the bench to separate simulations and hand sums on the schematic at tt 27 C, at the full rail and at the bench's regulated rail (its ``.param vreg``). Its gm agrees with the slope of a DC sweep of the differential input (9.3883 against 9.3884 mS at 1.2 V, 1.6195 against 1.6199 mS at 0.9 V, from the test's own simulations, run once on this design outside the suite to read the figures) and with the gm of INV1 from an operating point, each to 1 %. Its go agrees within 1 % with the hand sum gds2 + gds3 + gds5 + gm3 - gm5 of the inverters' operating-point values, the conductance that outp sees with the inputs at AC ground. Its header and footer drops agree within 3 % with each switch's on-resistance, from a simulation of that switch alone at the same rail, times the bench's supply current. Its trip points equal those of the unit with its outputs free and its inputs following them, to 0.1 %. The same file holds benches/rail_load.sp, on the schematic at tt 27 C, to the small-signal AC conductance of its three units (benches/rail_load_ac.sp) at each of its rails: g and gheld agree within 2 %, and so does goff at 1.0 and 1.2 V. At 0.9 V goff, 2.5 nS, reads 7 % under AC, a listed miss: a step of 1 mV in place of 10 mV brings the other rails onto AC but leaves this one 8 % under it, so there the slope of the model's DC currents and its AC conductances disagree. A bench that divides by one step instead of two misses at every rail.
 
 Layout
 ------

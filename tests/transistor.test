@@ -305,8 +305,8 @@ test transistor-3.1 {the sizer's notch frequency at every corner and corner word
 # Listed misses. The units' cross-coupled excess of 0.05 leaves go a
 # difference of the loads' gm, about half of what it would be without it,
 # and the model's go is low by a few percent of that larger figure; at
-# full Gm Re Z is 2 to 15 ohm and mostly go, so the model reads it 1 to 2
-# ohm low. The rgyr row takes the model's worst times its allowance, which
+# full Gm Re Z is 2 to 16 ohm and mostly go, so the model reads it 1.0 to
+# 2.2 ohm low. The rgyr row takes the model's worst times its allowance, which
 # transistor-3.3 holds to ngspice's worst.
 test transistor-3.2 {the sizer's Re Z at the notch within 15 %} -body {
     misses sizer 1 0.15

@@ -201,6 +201,42 @@ proc check_trip {rail {bench bench}} {
     compare [figure vcm_mv $rail $bench] [free_trip [supply $rail $bench]] 0.001
 }
 
+# benches/rail_load.sp on the schematic, its figures at each of its rails
+set rail_figures {}
+foreach suffix {_090 _100 _120} {
+    lappend rail_figures g${suffix}_ms gheld${suffix}_ms goff${suffix}_us trip${suffix}_mv idd${suffix}_ua
+}
+set rails {_090 0.9 _100 1.0 _120 1.2}
+
+proc rail_bench {{name rail_bench} {path {}}} {
+    if {$path eq {}} {
+        set path [file join $::root benches rail_load.sp]
+    }
+    once [list rail_bench $name] [list simulate $name [bench_deck "gm_unit rail load" $path] $::rail_figures]
+}
+
+# the three conductances by AC at a rail of the bench, its units' ports at
+# the bench's trip point
+proc rail_ac {suffix} {
+    set values [list RAIL [dict get $::rails $suffix] CELL $::cell \
+        TRIP [expr {[dict get [rail_bench] trip${suffix}_mv] / 1e3}]]
+    once [list rail_ac $suffix] [list separate rail_load_ac $values {g_ms gheld_ms goff_us}]
+}
+
+# the rails where a conductance of a rail bench misses AC by more than
+# tolerance
+proc rail_misses {figure unit tolerance {name rail_bench} {path {}}} {
+    set misses {}
+    foreach {suffix rail} $::rails {
+        set result [compare [dict get [rail_bench $name $path] ${figure}${suffix}_$unit] \
+            [dict get [rail_ac $suffix] ${figure}_$unit] $tolerance]
+        if {$result ne "within"} {
+            lappend misses $rail
+        }
+    }
+    return $misses
+}
+
 # the bench
 test unit-1.1 {the bench prints every figure at both rails} -body {
     dict keys [bench]
@@ -332,5 +368,37 @@ test unit-6.1 {a bench that runs both branches at the full rail fails the regula
     }
     set caught
 } -result {check_slope {check_drop head} check_go check_gm check_trip}
+
+# rail load
+test unit-7.1 {the rail bench prints every figure} -body {
+    dict keys [rail_bench]
+} -result $rail_figures
+
+test unit-7.2 {g matches the small-signal AC conductance to 2 % at each rail} -body {
+    rail_misses g ms 0.02
+} -result {}
+
+test unit-7.3 {gheld matches the small-signal AC conductance to 2 % at each rail} -body {
+    rail_misses gheld ms 0.02
+} -result {}
+
+# Listed miss. At 0.9 V the disabled unit conducts 2.5 nS, and the bench's
+# central difference reads 7 % under AC (2.47 against 2.66 nS). With a step
+# of 1 mV in place of 10 mV the difference converges on AC at 1.0 and 1.2 V
+# but stays 8 % under it at 0.9 V (2.44 nS), so there the slope of the
+# model's DC currents and its AC conductances disagree. Not analysed further;
+# the bench reports the DC slope.
+test unit-7.4 {goff matches the small-signal AC conductance to 2 % at each rail} -body {
+    rail_misses goff us 0.02
+} -result {0.9}
+
+test unit-7.5 {a rail bench that divides by one step, not two, fails the AC check} -body {
+    set text [pumgy::read_file [file join $root benches rail_load.sp]]
+    if {[regsub -all {/\(2\*step\)} $text {/step} text] != 3} {
+        error "benches/rail_load.sp does not divide by (2*step) three times"
+    }
+    set path [pumgy::write_file [file join [makeDirectory one_step_deck] rail_load.sp] $text]
+    rail_misses g ms 0.02 one_step $path
+} -result {0.9 1.0 1.2}
 
 cleanupTests
