@@ -1,7 +1,7 @@
 Sizing the notch
 ================
 
-``bin/pumgy size`` turns the specification's rows into design/notch.tcl: the gm_unit sizes, the unit counts of Gm1 and Gm2, Cnotch, the Cgyr bank with its switches, the gm target that the regulator holds and the rail it is predicted to set at each corner, and the regulator's pass device. It reads only the committed tables (Device, inverter and kit tables) and runs no simulation, so a search takes a few seconds. The default target is read from signoff/notch.limits.toml. Options set another one, for example ``bin/pumgy size -low 20 -rgyr 20 -corners "tt_27 ss_m40 ff_85"``, and ``-out`` writes the design file elsewhere. ``make design`` writes build/design/notch.tcl, and signoff compares it with the committed file.
+``bin/pumgy size`` turns the specification's rows into design/notch.tcl: the gm_unit sizes, the unit counts of Gm1 and Gm2, Cnotch, the Cgyr bank with its switches, the gm target that the regulator holds and the rail it is predicted to set at each corner, and the regulator's pass device. It reads only the committed tables (Device, inverter and kit tables) and runs no simulation, so a search takes about 12 s on this machine. The default target is read from signoff/notch.limits.toml. Options set another one, for example ``bin/pumgy size -low 20 -rgyr 20 -corners "tt_27 ss_m40 ff_85"``, and ``-out`` writes the design file elsewhere. ``make design`` writes build/design/notch.tcl, and signoff compares it with the committed file.
 
 The chosen design
 -----------------
@@ -98,7 +98,7 @@ Every inverter of gm_unit has the same L and the table's pMOS-to-nMOS ratio, so 
 
 Its real part gives go = (a + b + c) gds + (b - c) gm. A disabled unit is built the same way from the table's off columns, which are measured on a pair of inverters driven in antiphase with their shared inner rails floating behind off switches. At ff_85 a disabled unit still presents about 9 uS differentially, and it matters at the low words.
 
-The table's inverter is drawn in four fingers of 2.5 um (nMOS) and 5 um (pMOS), and gm_unit is drawn in the same fingers, because the kit bins its models by finger width. With a table of one 10 um finger the model's gm was 4 % high. Every transistor of the tables and of the netlists carries the drain and source areas and perimeters of its fingers (lib/pumgy/netlist.tcl, as the kit's xschem symbols compute them), because the kit's subcircuits default them to zero and would leave the junction capacitance out.
+The table's inverter is drawn in four fingers of 2.5 um (nMOS) and 5 um (pMOS), and gm_unit is drawn in the same fingers, because the kit bins its models by finger width. With a table of one 10 um finger the model's gm was 4 % high. Every transistor of the netlists and of the small-signal and switch tables carries the drain and source areas and perimeters of its fingers (lib/pumgy/netlist.tcl, as the kit's xschem symbols compute them), because the kit's subcircuits default them to zero and would leave the junction capacitance out. The DC decks of the device, trip-point inverter and mismatch tables leave them out.
 
 The gyrator model
 -----------------
@@ -146,6 +146,15 @@ The realized candidates of the same run (the others were passed over, because th
      - 2.9
      - 161,048
      - meets every row with a least margin of 1.01 (Rgyr)
+   * - 0.35
+     - 0
+     - 6 + 14
+     - 3
+     - 18.9
+     - 37.8
+     - 5.8
+     - 188,491
+     - misses the step row (5.8 % at ff_m40); least binding margin 1.06 (area)
    * - 0.5
      - 0.05
      - 5 + 5

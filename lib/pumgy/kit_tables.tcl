@@ -59,7 +59,6 @@ proc ::pumgy::tables::KitDeck {kinds corner lengths name} {
     set parts {}
     set steps {}
     set names {}
-    set described {}
     foreach kind $kinds {
         switch -- $kind {
             switch { lassign [SwitchPart $lengths] part step printed }
@@ -69,10 +68,9 @@ proc ::pumgy::tables::KitDeck {kinds corner lengths name} {
         lappend parts $part
         lappend steps $step
         lappend names {*}$printed
-        lappend described $kind
     }
     set text [::pumgy::spice::fill $kit_deck [dict create \
-        TITLE "[join $described {, }] tables at [Describe $corner]" MODELS [::pumgy::spice::models $corner] \
+        TITLE "[join $kinds {, }] tables at [Describe $corner]" MODELS [::pumgy::spice::models $corner] \
         PARTS [join $parts \n\n] STEPS [join $steps \n]]]
     list [list $name.sp $text] $names
 }
@@ -328,7 +326,7 @@ proc ::pumgy::tables::ResistorPart {} {
     foreach {code type} $resistor_types {
         foreach length $resistor_lengths {
             incr index
-            lappend resistors "vr$index r$index 0 [Show $drop]" "xr$index r$index 0 0 sky130_fd_pr__$type w=$resistor_width l=$length"
+            lappend resistors "vr$index r$index 0 [Show $drop]" "xr$index r$index 0 0 [Model $type] w=$resistor_width l=$length"
             lappend step "let current_$index = -i(vr$index)" "print current_$index"
         }
     }
@@ -733,7 +731,7 @@ proc ::pumgy::tables::About {kind described} {
             return "# $capacitor_model at $described; C = Im(y)/omega from AC at $megahertz MHz"
         }
         resistor {
-            set types [join [lmap {code type} $resistor_types {format "%s sky130_fd_pr__%s" $code $type}] {, }]
+            set types [join [lmap {code type} $resistor_types {format "%s %s" $code [Model $type]}] {, }]
             return "# resistors at $described, type $types, W $resistor_width um, substrate at 0 V;\
                 R is [Show [expr {$drop * 1e3}]] mV over the current of an operating point"
         }

@@ -726,20 +726,20 @@ proc ::pumgy::sizer::screen {setting total1 total2 target} {
         # 3-sigma low point's first grows, as the units' spread relative to
         # their go falls, then falls with Re Z itself.
         set measures [list $rgyr $least $low_point $current $bias $offset $slope $allowance]
-        set low [expr {log(1e-3)}]
-        set high [expr {log(1e3)}]
+        set lower [expr {log(1e-3)}]
+        set upper [expr {log(1e3)}]
         for {set step 0} {$step < 36} {incr step} {
-            set third [expr {($high - $low) / 3.0}]
-            set a [expr {$low + $third}]
-            set b [expr {$high - $third}]
+            set third [expr {($upper - $lower) / 3.0}]
+            set a [expr {$lower + $third}]
+            set b [expr {$upper - $third}]
             if {[tcl::mathfunc::min {*}[ScreenMargins $target $measures [expr {exp($a)}]]]
                     < [tcl::mathfunc::min {*}[ScreenMargins $target $measures [expr {exp($b)}]]]} {
-                set low $a
+                set lower $a
             } else {
-                set high $b
+                set upper $b
             }
         }
-        set size [expr {exp(($low + $high) / 2)}]
+        set size [expr {exp(($lower + $upper) / 2)}]
         set m [dict create]
         foreach name {rgyr passive passive_3sigma supply area} value [ScreenMargins $target $measures $size] {
             dict set m $name $value

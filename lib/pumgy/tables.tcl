@@ -647,14 +647,7 @@ proc ::pumgy::tables::InverterRows {corner lengths values small} {
             incr step
             set point "tables: inverter at [dict get $corner name] L $length um VDD $rail V"
             foreach figure {vtrip idd gm gds left top bottom} {
-                set name ${figure}_${index}_$step
-                if {![dict exists $values $name]} {
-                    return -code error "$point: the run gave no value $name"
-                }
-                set $figure [dict get $values $name]
-                if {![regexp $::pumgy::spice::number [set $figure]]} {
-                    return -code error "$point: $name \"[set $figure]\" is not a number"
-                }
+                set $figure [Value $point $values ${figure}_${index}_$step]
             }
             if {$idd <= 0 || $gm <= 0 || $gds <= 0} {
                 return -code error "$point: supply current $idd A, gm $gm S and gds $gds S must be positive"
