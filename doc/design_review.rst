@@ -121,7 +121,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
      - The sizer bounds the cancellation by the 3-sigma low point of Re Z at the lowest word and the smallest Cgyr word, and the mismatch bench steps to that word in the same ngspice runs and fails any sample below 1 ohm.
-     - The sizer bounds the low point with the mismatch table (Sizing the notch, The gyrator model). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the project's row passive_mismatch in the mismatch bench, every sample at 1 ohm or more (notch:spec:passive_mismatch on the open list until it is met).
+     - The sizer bounds the low point with the mismatch table (Sizing the notch, The gyrator model). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the passive row under mismatch in the mismatch bench, every sample at 1 ohm or more. signoff refuses a pending row for a specification row that does not exist yet, so the open list carries it in the reason of notch:spec:passive until the row is added.
    * - R3.4
      - medium
      - At ss -40 C the loop is saturated and the pass device is in triode, so the loop gain is about -41 dB and never crosses unity. A bench that demands a phase margin there either always fails or skips.
