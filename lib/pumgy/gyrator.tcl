@@ -130,6 +130,9 @@ proc ::pumgy::gyrator::notch {nodes cn} {
 # It is taken again until the frequency settles to 1e-6.
 proc ::pumgy::gyrator::notch_with_bank {nodes cn banked} {
     variable pi
+    if {[llength $banked] == 0} {
+        return [notch $nodes $cn]
+    }
     lassign [dict get $nodes gg] g0 c0
     set w 0.0
     set result {}

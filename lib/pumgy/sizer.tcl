@@ -149,6 +149,11 @@ proc ::pumgy::sizer::Corner {name} {
     ::pumgy::corners::find [::pumgy::corners::read $limits_file] $name
 }
 
+# the corner's supply, the gate drive of the bank switches
+proc ::pumgy::sizer::Vdd {name} {
+    dict get [Corner $name] vdd
+}
+
 # The inverter rows of one length at one corner, each a dict of figures,
 # ordered by rail
 proc ::pumgy::sizer::InverterRows {corner length} {
@@ -217,17 +222,12 @@ proc ::pumgy::sizer::InverterAtRail {corner length rail} {
     return -code error "sizer: rail $rail V is above the inverter table at $corner"
 }
 
-# table units to SI, and the terminal gm and gds where the table has them
+# table units to SI, with the terminal gm and gds of the AC columns
 proc ::pumgy::sizer::Si {row} {
     set si [dict create rail [dict get $row rail] vtrip [dict get $row vtrip] \
         idd [expr {[dict get $row idd] * 1e-6}]]
-    if {[dict exists $row gmac]} {
-        dict set si gm [expr {[dict get $row gmac] * 1e-3}]
-        dict set si gds [expr {[dict get $row gdsac] * 1e-6}]
-    } else {
-        dict set si gm [expr {[dict get $row gm] * 1e-3}]
-        dict set si gds [expr {[dict get $row gds] * 1e-6}]
-    }
+    dict set si gm [expr {[dict get $row gmac] * 1e-3}]
+    dict set si gds [expr {[dict get $row gdsac] * 1e-6}]
     foreach figure {c11 c12 c21 c22 c11off c12off c21off c22off} {
         dict set si $figure [expr {[dict get $row $figure] * 1e-15}]
     }
@@ -263,8 +263,8 @@ proc ::pumgy::sizer::SwitchResistance {corner side vg} {
 # grounds at its middle
 proc ::pumgy::sizer::OffCapacitance {corner} {
     variable switch_length
-    set drain [::pumgy::tables::lookup_switch switch_$corner cnoff -l $switch_length -vg 1.2]
-    set coupling [::pumgy::tables::lookup_switch switch_$corner cnds -l $switch_length -vg 1.2]
+    set drain [::pumgy::tables::lookup_switch switch_$corner cnoff -l $switch_length -vg [Vdd $corner]]
+    set coupling [::pumgy::tables::lookup_switch switch_$corner cnds -l $switch_length -vg [Vdd $corner]]
     expr {($drain + 2 * $coupling) * 1e-15}
 }
 
@@ -554,7 +554,7 @@ proc ::pumgy::sizer::unit_area {sizes} {
         set width [expr {$width + [apply $column $n $p] + 0.6}]
         incr count
     }
-    foreach pair {{inv1 inv2} {inv3 inv6} {inv4 inv5}} {
+    foreach pair [::pumgy::cells::pairs gm_unit] {
         set entry [lindex $pair 0]
         set n [dict get $sizes $entry n]
         set p [dict get $sizes $entry p]
@@ -681,8 +681,7 @@ proc ::pumgy::sizer::screen {setting total1 total2 target} {
             foreach cg [list 0 $cg_max] {
                 set banked [expr {$cg > 0 ? [list [list [expr {$tau / ($cg * $scale)}] [expr {$cg * $scale}]]] : {}}]
                 set nodes [AddAtG [dict get $full $corner] [expr {$off_share * ($cg_max - $cg) * $scale}]]
-                set notch [expr {[llength $banked] ? [::pumgy::gyrator::notch_with_bank $nodes [expr {$cn * $scale}] $banked]
-                    : [::pumgy::gyrator::notch $nodes [expr {$cn * $scale}]]}]
+                set notch [::pumgy::gyrator::notch_with_bank $nodes [expr {$cn * $scale}] $banked]
                 if {$notch eq ""} {
                     set reason "full Gm has no notch at $corner"
                     break
@@ -815,9 +814,6 @@ proc ::pumgy::sizer::ScreenArea {setting total1 total2 cn cg_max size} {
 
 proc ::pumgy::sizer::word_notch_at {unit size total1 total2 n1 n2 cg banked cn} {
     set nodes [Nodes $unit $size $total1 $total2 $n1 $n2 $cg]
-    if {[llength $banked] == 0} {
-        return [::pumgy::gyrator::notch $nodes $cn]
-    }
     ::pumgy::gyrator::notch_with_bank $nodes $cn $banked
 }
 
@@ -867,7 +863,7 @@ proc ::pumgy::sizer::OffShare {} {
     variable pi
     set high 80e6
     set tau [expr {$switch_phase / (2 * $pi * $high)}]
-    set width_per_farad [expr {[SwitchResistance tt_27 n 1.2] / (2 * $tau)}]
+    set width_per_farad [expr {[SwitchResistance tt_27 n [Vdd tt_27]] / (2 * $tau)}]
     expr {$width_per_farad * [OffCapacitance tt_27]}
 }
 
@@ -973,7 +969,7 @@ proc ::pumgy::sizer::realize {setting candidate target {steps 1}} {
     set steps [expr {(1 << $bits) - 1}]
     lassign [mim_units [expr {$cg_max / $steps}] $cnotch_unit_max] lsb_count lsb_width
     set tau [expr {$switch_phase / (2 * $pi * [dict get $target f_high])}]
-    set resistance [SwitchResistance tt_27 n 1.2]
+    set resistance [SwitchResistance tt_27 n [Vdd tt_27]]
     set bank {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set units [expr {$lsb_count << $bit}]
@@ -992,7 +988,7 @@ proc ::pumgy::sizer::realize {setting candidate target {steps 1}} {
 proc ::pumgy::sizer::BankAt {corner cgyr code} {
     set unit [Mim $corner [dict get $cgyr w] [dict get $cgyr l]]
     set off_per_um [OffCapacitance $corner]
-    set on_resistance [SwitchResistance $corner n 1.2]
+    set on_resistance [SwitchResistance $corner n [Vdd $corner]]
     set banked {}
     set fixed 0.0
     set bit 0
@@ -1009,20 +1005,6 @@ proc ::pumgy::sizer::BankAt {corner cgyr code} {
         incr bit
     }
     list $banked $fixed
-}
-
-# Every legal word of a design: at least one unit on in each of Gm1 and Gm2,
-# and any code of the bank, as {n1 n2 code}
-proc ::pumgy::sizer::words {total1 total2 bits} {
-    set words {}
-    for {set n1 1} {$n1 <= $total1} {incr n1} {
-        for {set n2 1} {$n2 <= $total2} {incr n2} {
-            for {set code 0} {$code < (1 << $bits)} {incr code} {
-                lappend words [list $n1 $n2 $code]
-            }
-        }
-    }
-    return $words
 }
 
 # The notch of every legal word of a design at every corner, and the figures

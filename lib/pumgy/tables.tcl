@@ -146,6 +146,10 @@ proc ::pumgy::tables::generate {args} {
         CheckKind $kind
     }
     set chosen [Lengths ${-lengths}]
+    # a committed table holds every length, and the lookup's range with it
+    if {[file normalize ${-out}] eq [file normalize $folder] && $chosen ne [Lengths $lengths]} {
+        return -code error "tables: the committed tables hold every length, so give -out for a part of them"
+    }
     if {![string is integer -strict ${-jobs}] || ${-jobs} < 1} {
         return -code error "tables: jobs must be a whole number of processes, not ${-jobs}"
     }
