@@ -2,7 +2,7 @@
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = design/notch.tcl
-CELLS = gm_unit cgyr_bank notch_core rail_regulator
+CELLS = gm_unit cgyr_bank notch_core rail_regulator notch
 DRAWN = gm_unit
 PACKAGE = bin/pumgy $(wildcard lib/pumgy/*.tcl)
 

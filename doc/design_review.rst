@@ -16,7 +16,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - Eq. (2) is exact only where Cgyr equals Cnotch. At 90 pF per half against 40 pF (ss -40 C, u = 5 mS) the loss is about 38 ohm (linear AC 36.8 to 38.3 ohm) where eq. (2) gives 20 ohm, and 10 pF at P raises it to about 46 ohm against the 25 ohm row.
      - The sizer uses the full expression 2 (Go1 + Go2 Cg/Cn) / (Gm1 Gm2) with the capacitance at P, keeps the largest per-half Cgyr at or below Cnotch and favours a long L for Gm2.
-     - tests/equations.test checks the full expression against ngspice AC on the linear gyrator at Cg/Cn of 0.25 (3.354 against 3.352 ohm), 1 (eq. (2), 7.667 against 7.663 ohm) and 2.25 (14.854 against 14.846 ohm), and with 10 pF at P (4.792 against 4.791 ohm), each to 1 % (Equations of the notch and the TIA, Cross-check results). At a point like the review's (Rgyr 20 ohm by eq. (2), 90 pF against 40 pF, 10 pF at P) the module gives 50.0 ohm and AC 50.3 ohm, above the review's estimate of about 46 ohm. The rgyr row at the worst Cgyr word runs on the schematic in step 5 and after extraction in step 8.
+     - tests/equations.test checks the full expression against ngspice AC on the linear gyrator at Cg/Cn of 0.25 (3.354 against 3.352 ohm), 1 (eq. (2), 7.667 against 7.663 ohm) and 2.25 (14.854 against 14.846 ohm), and with 10 pF at P (4.792 against 4.791 ohm), each to 1 % (Equations of the notch and the TIA, Cross-check results). At a point like the review's (Rgyr 20 ohm by eq. (2), 90 pF against 40 pF, 10 pF at P) the module gives 50.0 ohm and AC 50.3 ohm, above the review's estimate of about 46 ohm. The rgyr bench of the whole notch (The notch and its benches) takes Re Z at every Cgyr word at full Gm on the schematic at every corner. The worst is 15.96 ohm at the largest Cgyr word at ff_85, where the largest per-half Cgyr is below Cnotch. The row after extraction comes with step 8.
    * - DR2
      - high
      - The planned 1 % linear cross-check at the paper's worked point (Cg 10 pF, Cn 40 pF) could not pass. AC gives 3.35 ohm and eq. (2) 7.67 ohm, while eq. (2) without its factor 2 gives 3.83 ohm and comes closer.
@@ -31,7 +31,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
      - Regulate gm instead of current. A replica loop sets the shared rail so that the unit gm follows 1/R, and at ss -40 C it saturates with the pass device fully on. Header and footer are plain enable switches that drop at most 5 mV together at ss -40 C.
-     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the sized unit drops 4.76 mV, and unit_switch_drop, a gating row of the project's configuration, holds it to the 5 mV budget. The supply_current and rgyr rows at every corner follow with the regulator in step 5 and after extraction in step 8.
+     - The header and footer of gm_unit are sized as switches in the design file (design/notch.tcl). The unit bench, benches/gm_unit.sp, reports their drop after extraction with wire resistance at every corner and at two rails (signoff rows unit_drop and unit_switch_drop). At ss -40 C and 1.2 V the sized unit drops 4.76 mV, and unit_switch_drop, a gating row of the project's configuration, holds it to the 5 mV budget. On the schematic of the whole notch, with its regulator, the supply current at full Gm is 1.99 to 3.83 mA and the worst Rgyr at full Gm 5.2 to 16.0 ohm over the seven corners (The notch and its benches). Both rows after extraction come with step 8.
    * - DR5
      - medium
      - At ff 85 C the regulated rail sits 0.35 to 0.6 V below vdd and each device sees a VDS of 0.3 to 0.43 V, so gm/gds from a table at VDD/2 is wrong where Rgyr is sized.
@@ -41,7 +41,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - medium
      - For the 1 by 1 word with 90 pF per half and 5 pF at P at ss -40 C the notch is at 13.0 MHz with ``|Z|`` of 112 ohm, while ``|Z|`` at 1 GHz is 72 ohm. The minimum over a 1 MHz to 1 GHz sweep is the sweep's edge, and tune_high reads 1000 MHz.
      - The notch frequency is the lowest frequency at which Im Z crosses zero from negative to positive, now the specification's wording. The bench searches a bracket around the eq. (3) value, and a crossing on the bracket's edge fails the run.
-     - The transistor cross-check of the notch core (tests/transistor.test, transistor-2.1) runs that word on the sized notch core: swept from 1 MHz to 1 GHz, its least ``|Z|`` (79 ohm) lies at the 1 GHz edge, and the bench reports the series resonance at 9.7 MHz. Step 5 builds the tuning bench for tune_low and tune_high on the same definition.
+     - The transistor cross-check of the notch core (tests/transistor.test, transistor-2.1) runs that word on the sized notch core: swept from 1 MHz to 1 GHz, its least ``|Z|`` (79 ohm) lies at the 1 GHz edge, and the bench reports the series resonance at 9.7 MHz. The tune bench of the whole notch (The notch and its benches) takes every legal word on the same definition, each in a bracket of a third to three times its eq. (3) notch, and fails the run where Im Z is not negative at the lower edge or the crossing lies within a step of either edge. tests/notch.test holds that verdict one step inside and outside each edge.
    * - DR7
      - high
      - cap_mim_m3_1 moves the notch by 1.25 to 1.29 between the ss and ff corners, not 1.1, so the bank range must be about 4 to 1. A floating Cf drawn as cap, switch, cap takes 4Cf of MiM, so the 45 pF floating bank was 180 pF of MiM, and the total came to 168,000 to 179,000 um2 with pitch and dummies against 200,000 um2.
@@ -56,7 +56,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - Three planted faults were bound to rows that cannot catch them. A placement asymmetry sits in both copies of one extracted cell and cancels in fI - fQ. A Gm2 inverter at half of 0.35 um has no pfet_01v8_lvt model, and a crash is no catch. At 0.7 um one inverter of twelve moves Rgyr by -5 to +8 %, and one finger of a 31-unit bank moves the lowest notch by 1.6 %.
      - Each fault is bound to a row that can catch it. The half-length fault covers all Gm2 units. Where the sizer puts Gm2 under 0.7 um, the patch halves the nMOS, takes the pMOS to 0.35 um (pfet_01v8_lvt has no model below it) and the fault stays listed as a reduced plant (amended in the third round). The spread and range catches stay listed misses, the spread fault is release-only, and no length, pair or margin is chosen to make a fault visible.
-     - The [[fault]] entries centroid_asymmetric, guard_ring_missing and dummy_missing are planted on the gm_unit generator and caught by the layout check (layout/check_layout.py). gm2_half_length (rgyr) and gm2_half_length_one_side (dm_to_cm) come with step 5, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
+     - The [[fault]] entries centroid_asymmetric, guard_ring_missing and dummy_missing are planted on the gm_unit generator and caught by the layout check (layout/check_layout.py). gm2_half_length is planted on the notch core as a reduced plant (nMOS 0.25 um, pMOS 0.35 um). rgyr does not catch it, because the shortened Gm2 latches the gyrator's common mode and the rgyr bench then ends in an error, which is no catch, so it stays open in signoff/pending (The notch and its benches, Faults). The same patch fails supply_current at four corners as gm2_half_length_supply. gm2_half_length_one_side (dm_to_cm) comes with the mismatch bench, and cgyr_finger_open_lvs (lvs) with the bank layout in step 8. centroid_spread (iq_spread) and cgyr_finger_open_range (tune_low) stay on the pending list as expected misses.
    * - DR10
      - high
      - One ngspice start with the kit's models takes 5.6 to 7 s before any solve, and signoff starts one per corner and sample. The mismatch bench (280 starts) and a spread fault rerunning it (280 more) cost 33 to 65 core-minutes of model loading, over 60 minutes on two cores with DRC, LVS and extraction.
@@ -106,7 +106,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - The early gyrator study drove 0.5 A differentially and read the pin voltage difference as Z, so its Rgyr column was half the port value (the 157 um, L 0.7 um case at ss -40 C is 37.3 ohm, not 18.7 ohm). With its gm held at the ss -40 C value, the first gm_unit covers 6 to 32 MHz instead of 25 to 80 MHz and gives 38 to 52 ohm at Cg = Cn against the 25 ohm row. Its own capacitance caps the notch near 100 MHz at any Cnotch.
      - The study is corrected. The plan now states two invariants (Rgyr times capacitor area is fixed by gm/go and the word structure, and the self-loaded notch is fixed by u over the unit capacitance), and a feasibility study finds designs at L 0.35 to 0.5 um with about 4 plus 11 units that meet every modelled row with a margin of about two on Rgyr and area. No L 0.7 um design keeps Re Z positive at every word. The sizer resizes the unit.
-     - The sizer (Sizing the notch) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test; notch_core and cgyr_bank, Transistor cross-check) agrees with the sizer within 1.2 % in frequency; its Re Z at full Gm reads 1.0 to 2.2 ohm under ngspice's, which the rgyr row's model allowance covers. Still to come: the tune_low, tune_high and rgyr rows on the schematic notch.
+     - The sizer (Sizing the notch) chose L 0.5 um units with 5 plus 5 words and a cross-coupled excess of 0.05. tests/sizer.test holds its unit model to the unit bench on the schematic at tt 27 C and ff 85 C, its gyrator model to the equation module's linear AC, and its notch and Re Z of four words to ngspice AC of the transistor units at three corners. The transistor cross-check of the notch core with its MiM and bank at all seven corners (tests/transistor.test; notch_core and cgyr_bank, Transistor cross-check) agrees with the sizer within 1.2 % in frequency; its Re Z at full Gm reads 1.0 to 2.2 ohm under ngspice's, which the rgyr row's model allowance covers. On the schematic of the whole notch the sizer's notch frequency agrees with the benches within 1.2 % at every corner, and its Re Z reads 9 to 53 % low, a listed miss whose cause is the wider fingers of the cross-coupled pair (Sizing the notch, The notch against the sizer).
    * - R3.1
      - high
      - At ss -40 C the error amplifier's inputs sit at 1.19 to 1.2 V. A one-stage amplifier with an nMOS pair stops at 0.449 V, so the pass device gets a source-gate voltage of 0.75 V instead of 1.2 V. On a 1720 um pass device sized for 5.5 mV fully on, the rail drops to 1.176 V and Rgyr rises from 40.8 to 51.0 ohm.
@@ -131,7 +131,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - medium
      - The independent enables allow 66 words with Gm1 or Gm2 empty, which leave G or P without a DC path. A one-unit word halves the lowest rail load again, which takes a buffer set for 60 degrees at two units to about 41 degrees, and the passive row's sweep finds no series resonance there.
      - The decoder emits only words with at least one unit in each of Gm1 and Gm2 and all-off, applies a word at one edge through an update latch, and resets to all-off. The benches take their words from the decoder.
-     - The word list written once in the package and used by the tuning bench of the notch in step 5, and the control tests and co-simulation in step 7 (pumgy:control).
+     - The word list is written once, in lib/pumgy/words.tcl. The sizer's evaluation and the notch's benches take their words from it, and tests/words.test fails a word with Gm1 or Gm2 empty and results with one word missing. Still to come: the decoder built on the same list, and the control tests and co-simulation in step 7 (pumgy:control).
 
 The review makes two smaller points. In a stand-in bias loop without its start-up device, leakage restarted the loop within 20 us at 27 C and 85 C, so the startup_removed fault may be caught only at the -40 C corners. The plan's rail-load figures are corrected to the study's 3.5 mS at a 1 plus 1 word and 14 mS at 2 plus 6 (ss -40 C, first gm_unit). The rail-load bench above gives 1.76 mS per enabled unit on the schematic at ss -40 C and 1.2 V, which agrees.
 

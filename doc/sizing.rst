@@ -81,6 +81,75 @@ Predicted figures of the chosen design, worst over the seven corners (word n1+n2
 
 The rail that holds the target is 1.19 V at ss_m40 (the regulator is saturated there), 0.94 V at tt_27 and 0.74 V at ff_85. These figures hold for the schematic with the kit's junction areas. The wiring that extraction adds at P and G is not in the model yet.
 
+The notch against the sizer
+---------------------------
+
+The sizer's figures of the committed design at each corner (``bin/pumgy predict``, which solves every legal word with the sizer's model and takes each figure as the benches do) beside the notch's benches on the schematic (``signoff sim signoff/notch.toml BENCH --schematic``; The notch and its benches). Each cell gives the sizer's figure, the bench's and the sizer's error. The cross-check's targets are 5 % in frequency and 15 % in Rgyr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_low (MHz)
+     - f_high (MHz)
+     - rgyr_max (ohm)
+     - rgyr_min (ohm)
+     - idd (mA)
+     - step (%)
+   * - tt_27
+     - 17.95 / 17.76, +1.1 %
+     - 104.6 / 104.0, +0.6 %
+     - 6.30 / 8.09, -22 %
+     - 2.36 / 3.99, -41 %
+     - 2.70 / 2.75, -2.0 %
+     - 2.22 / 2.26
+   * - tt_m40
+     - 18.13 / 17.93, +1.1 %
+     - 108.4 / 107.2, +1.1 %
+     - 5.02 / 6.34, -21 %
+     - 1.81 / 3.04, -40 %
+     - 2.30 / 2.32, -1.0 %
+     - 2.30 / 2.32
+   * - tt_85
+     - 17.57 / 17.41, +0.9 %
+     - 101.1 / 101.0, +0.1 %
+     - 9.57 / 11.58, -17 %
+     - 4.76 / 6.55, -27 %
+     - 3.05 / 3.14, -2.6 %
+     - 2.09 / 2.03
+   * - ss_m40
+     - 14.53 / 14.37, +1.1 %
+     - 90.8 / 89.7, +1.2 %
+     - 5.87 / 7.13, -18 %
+     - 2.33 / 3.49, -33 %
+     - 1.99 / 1.99, 0.0 %
+     - 2.15 / 2.16
+   * - ss_85
+     - 14.23 / 14.11, +0.9 %
+     - 85.3 / 85.1, +0.2 %
+     - 8.72 / 11.02, -21 %
+     - 3.66 / 5.69, -36 %
+     - 2.61 / 2.66, -2.0 %
+     - 2.12 / 2.13
+   * - ff_m40
+     - 23.18 / 22.94, +1.0 %
+     - 132.1 / 130.8, +1.0 %
+     - 3.94 / 5.24, -25 %
+     - 1.06 / 2.27, -53 %
+     - 2.73 / 2.79, -2.1 %
+     - 2.98 / 3.02
+   * - ff_85
+     - 22.11 / 21.93, +0.8 %
+     - 122.3 / 122.1, +0.1 %
+     - 14.54 / 15.96, -8.9 %
+     - 9.54 / 10.78, -11.5 %
+     - 3.70 / 3.83, -3.4 %
+     - 4.97 / 4.06
+
+The notch frequency meets its target at every corner. The sizer's worst Rgyr at full Gm is within 15 % only at ff_85, and its least Re Z only there, so both are listed misses at the other six corners. The rgyr row's own margin is taken on the model's figure times its allowance (1.42), which covers the bench at every corner (8.09 against 6.30 x 1.42 = 8.94 ohm at tt_27). The passive row has no allowance, and there the model reads low, which is the safe side. The step figure differs most at ff_85 (4.97 against 4.06 %), which was not looked into.
+
+The cause was found. The cross-coupled inverters INV4 and INV5 are drawn with fingers 5.2 % wider than the diode loads (2.63 against 2.5 um for the nMOS), and the kit's models give the wider finger 0.7 % less gm per um. In an operating point of the unit at tt_27 on the bench's rail, gm5 / gm3 is 1.0448 where the widths give 1.052, so the unit's go is 88.4 uS where the model, which takes both from the table's 2.5 um fingers, gives 81.1 uS. At full Gm the units' gate-drain coupling cancels about three quarters of the go term of Re Z (14.6 against 3.99 ohm at w5_5_0, tt_27), so that 8 % of go becomes 22 to 41 % of Re Z. With the model's excess set to the 0.0448 that the operating point shows, its worst Rgyr at full Gm came to 7.71 ohm at tt_27 (-4.6 %), 15.85 ohm at ff_85 (-0.7 %) and 5.21 ohm at ff_m40 (-0.7 %), and its least Re Z to 3.61, 10.71 and 2.19 ohm (-9.4, -0.7 and -3.9 %). That was a run of ``pumgy::notch::predictions`` with the excess overridden, not a change of the sizer. Fixing the model needs the gm of a finger of the realized width from the kit at every corner and length, and a rerun of the sizer, which may choose another design; neither is done here.
+
 The gm target
 -------------
 

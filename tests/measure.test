@@ -291,4 +291,40 @@ test measure-6.4 {a window over a garbled value fails} -body {
     pumgy::measure::window {0 1 1 x 2 1 3 1 4 1} 0 4
 } -returnCodes error -match glob -result {measure: window: value*}
 
+# step between neighbouring notches
+test measure-7.1 {unequal steps give the largest, ascending} -body {
+    set result [pumgy::measure::step {20e6 21e6 22.5e6 23e6} 20e6 30e6]
+    list [format %.6f [dict get $result percent]] [dict get $result from] [dict get $result to]
+} -result {7.142857 21000000.0 22500000.0}
+
+test measure-7.2 {the same steps in descending and shuffled order} -body {
+    list [format %.6f [dict get [pumgy::measure::step {23e6 22.5e6 21e6 20e6} 20e6 30e6] percent]] \
+        [format %.6f [dict get [pumgy::measure::step {22.5e6 20e6 23e6 21e6} 20e6 30e6] percent]]
+} -result {7.142857 7.142857}
+
+test measure-7.3 {the largest step first and last} -body {
+    list [format %.4f [dict get [pumgy::measure::step {20e6 25e6 25.5e6 26e6} 20e6 30e6] percent]] \
+        [format %.4f [dict get [pumgy::measure::step {20e6 20.5e6 21e6 27e6} 20e6 30e6] percent]]
+} -result {25.0000 28.5714}
+
+test measure-7.4 {a notch just outside either edge is left out, just inside is kept} -body {
+    set outside [pumgy::measure::step {24.99e6 30e6 31e6 79e6 80.01e6} 25e6 80e6]
+    set inside [pumgy::measure::step {25e6 30e6 31e6 79e6 80e6} 25e6 80e6]
+    list [format %.4f [dict get $outside from]] [format %.4f [dict get $inside percent]] [dict get $inside from]
+} -result {31000000.0000 154.8387 31000000.0}
+
+test measure-7.5 {one notch inside the range leaves no step and fails} -body {
+    pumgy::measure::step {10e6 50e6 90e6} 25e6 80e6
+} -returnCodes error -result {measure: step: 1 frequencies lie inside 25000000.0 to 80000000.0 Hz, so there is no step}
+
+test measure-7.6 {a garbled frequency fails} -body {
+    pumgy::measure::step {30e6 4Oe6 50e6} 25e6 80e6
+} -returnCodes error -result {measure: step: frequency: "4Oe6" is not a number}
+
+test measure-7.7 {a negative frequency or an empty range fails} -body {
+    list [catch {pumgy::measure::step {30e6 -40e6 50e6} 25e6 80e6} one] $one \
+        [catch {pumgy::measure::step {30e6 40e6} 80e6 25e6} two] $two \
+        [catch {pumgy::measure::step {} 25e6 80e6} three] $three
+} -result {1 {measure: step: frequency -40000000.0 is not positive} 1 {measure: step: the range 80000000.0 to 25000000.0 Hz is empty} 1 {measure: step: frequencies is empty or not a list}}
+
 cleanupTests

@@ -1,5 +1,5 @@
 # rail_regulator's bench: its probe copy and readers, its loop gain against a second probe, its held gm
-# against the unit bench alone, and the saturated loop at ss -40 C
+# against the unit bench alone, its supply current against the notch's, and the saturated loop at ss -40 C
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -128,6 +128,24 @@ test regulator-3.2 {the held gm at the highest word equals the unit bench's gm a
     set ratio [expr {[dict get $figures gm_hi_ms] / [dict get $values gm_reg_ms]}]
     if {abs($ratio - 1) > 0.005} {
         error "held gm [dict get $figures gm_hi_ms] mS, unit bench [dict get $values gm_reg_ms] mS"
+    }
+    return ok
+} -result ok
+
+# The notch's supply bench against a second simulation: this bench holds
+# the same regulator and ten units at the highest word, with the units'
+# ports at their trip point instead of in the gyrator
+test regulator-3.4 {the notch's vdd current at full Gm equals this bench's at the highest word within 1 %} -body {
+    lassign [::regulator_test::bench tt_27 tt_27] figures dir
+    set corner [pumgy::corners::find $::regulator_test::corners tt_27]
+    set cells [join [lmap cell {gm_unit cgyr_bank notch_core rail_regulator notch} {
+        pumgy::read_file [file join $::regulator_test::root cells $cell.spice]
+    }] \n]
+    lassign [pumgy::notch::supply $::regulator_test::design [pumgy::spice::models $corner] $cells \
+        [dict get $corner vdd] tt_27 [makeDirectory notch_supply]] notch
+    set ratio [expr {[dict get $notch idd_full_ma] / [dict get $figures supply_hi_ma]}]
+    if {abs($ratio - 1) > 0.01} {
+        error "notch [dict get $notch idd_full_ma] mA, regulator bench [dict get $figures supply_hi_ma] mA"
     }
     return ok
 } -result ok

@@ -277,3 +277,13 @@ proc ::pumgy::cells::rail_regulator {notch} {
     }
     dict create ports [concat $enables vddg vdd vss] groups $groups
 }
+
+# notch: the core and its regulator, which share the enables and vddg
+proc ::pumgy::cells::notch {notch} {
+    set core [notch_core $notch]
+    set ports [lsearch -all -inline -not -exact [dict get $core ports] vddg]
+    set enables [lrange [dict get [rail_regulator $notch] ports] 0 end-3]
+    set devices [list [list xcore notch_core [dict get $core ports]] \
+        [list xreg rail_regulator [concat $enables vddg vdd vss]]]
+    dict create ports $ports devices $devices
+}

@@ -1,4 +1,4 @@
-# Figures of the regulator testbench, from ngspice waveforms and sweeps
+# Figures of the benches, from ngspice waveforms, sweeps and word lists
 namespace eval ::pumgy::measure {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable pi [expr {acos(-1)}]
@@ -250,4 +250,38 @@ proc ::pumgy::measure::loop_verdict {figures} {
     }
     set reason [join $failed ", and "]
     dict create ok [expr {$reason eq ""}] reason [expr {$reason eq "" ? "met" : $reason}]
+}
+
+# The largest step between neighbouring notch frequencies inside [low,
+# high], in percent above 1, as a dict {percent from to}. Fewer than two
+# frequencies inside leave no step, which fails.
+proc ::pumgy::measure::step {frequencies low high} {
+    Count step frequencies $frequencies
+    set low [Number step "lower edge" $low]
+    set high [Number step "upper edge" $high]
+    if {$low <= 0 || $high <= $low} {
+        Fail step "the range $low to $high Hz is empty"
+    }
+    set inside {}
+    foreach frequency $frequencies {
+        set frequency [Number step frequency $frequency]
+        if {$frequency <= 0} {
+            Fail step "frequency $frequency is not positive"
+        }
+        if {$frequency >= $low && $frequency <= $high} {
+            lappend inside $frequency
+        }
+    }
+    if {[llength $inside] < 2} {
+        Fail step "[llength $inside] frequencies lie inside $low to $high Hz, so there is no step"
+    }
+    set inside [lsort -real $inside]
+    set worst {}
+    foreach from [lrange $inside 0 end-1] to [lrange $inside 1 end] {
+        set percent [expr {100 * ($to / $from - 1)}]
+        if {$worst eq "" || $percent > [dict get $worst percent]} {
+            set worst [dict create percent $percent from $from to $to]
+        }
+    }
+    return $worst
 }

@@ -1,6 +1,6 @@
 # SPICE netlists of the cells
 namespace eval ::pumgy::netlist {
-    variable cells {gm_unit cgyr_bank notch_core rail_regulator tia_model}
+    variable cells {gm_unit cgyr_bank notch_core rail_regulator notch tia_model}
     variable resistors {xhigh sky130_fd_pr__res_xhigh_po high sky130_fd_pr__res_high_po}
     variable mim sky130_fd_pr__cap_mim_m3_1
 }
@@ -26,6 +26,10 @@ proc ::pumgy::netlist::cgyr_bank {design} {
 
 proc ::pumgy::netlist::notch_core {design} {
     Parametric $design notch_core
+}
+
+proc ::pumgy::netlist::notch {design} {
+    Parametric $design notch
 }
 
 proc ::pumgy::netlist::Parametric {design cell} {

@@ -60,5 +60,7 @@ source [file join $::pumgy::lib gyrator.tcl]
 source [file join $::pumgy::lib sizer.tcl]
 source [file join $::pumgy::lib measure.tcl]
 source [file join $::pumgy::lib regulator.tcl]
+source [file join $::pumgy::lib words.tcl]
+source [file join $::pumgy::lib notch.tcl]
 
 package provide pumgy 0.1

@@ -1063,18 +1063,16 @@ proc ::pumgy::sizer::evaluate {setting design target} {
             lappend banks [BankAt $corner $cgyr $code]
         }
         set notches {}
-        for {set n1 1} {$n1 <= $total1} {incr n1} {
-            set gm1 [::pumgy::gyrator::sum [::pumgy::gyrator::scale $on $n1] [::pumgy::gyrator::scale $off [expr {$total1 - $n1}]]]
-            for {set n2 1} {$n2 <= $total2} {incr n2} {
+        set bases [dict create]
+        foreach word [::pumgy::words::legal [dict create gm1 $total1 gm2 $total2 cgyr $cgyr]] {
+            lassign $word n1 n2 code
+            if {![dict exists $bases $n1 $n2]} {
+                set gm1 [::pumgy::gyrator::sum [::pumgy::gyrator::scale $on $n1] [::pumgy::gyrator::scale $off [expr {$total1 - $n1}]]]
                 set gm2 [::pumgy::gyrator::sum [::pumgy::gyrator::scale $on $n2] [::pumgy::gyrator::scale $off [expr {$total2 - $n2}]]]
-                set base [::pumgy::gyrator::nodes $gm1 $gm2]
-                set code 0
-                foreach bank $banks {
-                    lassign $bank banked fixed
-                    lappend notches [list $n1 $n2 $code {*}[::pumgy::gyrator::notch_with_bank [AddAtG $base $fixed] $cn $banked]]
-                    incr code
-                }
+                dict set bases $n1 $n2 [::pumgy::gyrator::nodes $gm1 $gm2]
             }
+            lassign [lindex $banks $code] banked fixed
+            lappend notches [list $n1 $n2 $code {*}[::pumgy::gyrator::notch_with_bank [AddAtG [dict get $bases $n1 $n2] $fixed] $cn $banked]]
         }
         dict set per_corner $corner [Figures $notches $total1 $total2 $target]
         dict set per_corner $corner supply [expr {($total1 + $total2) * $size * [dict get $unit current]

@@ -254,9 +254,13 @@ proc ::pumgy::spice::errors {text} {
 proc ::pumgy::spice::parse {text names} {
     variable number
     set printed [dict create]
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted $name 1
+    }
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]
-                && $name in $names} {
+                && [dict exists $wanted $name]} {
             dict lappend printed $name $value
         }
     }

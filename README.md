@@ -14,7 +14,10 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID per length from the device tables into build/plots (needs gnuplot) |
 | `bin/pumgy size` | sizes the notch for the specification's rows from the committed tables, prints the trade-off it explored and writes design/notch.tcl (options set another target; see `bin/pumgy help`) |
 | `make design` | runs the sizer into build/design/notch.tcl, which signoff compares with the committed design file |
-| `bin/pumgy netlist` | writes cells/gm_unit.spice, cells/cgyr_bank.spice and cells/notch_core.spice from design/notch.tcl (and with `-out benches tia_model` the benches' TIA load, benches/tia_model.sp) |
+| `bin/pumgy netlist` | writes cells/gm_unit.spice, cgyr_bank.spice, notch_core.spice, rail_regulator.spice and notch.spice from design/notch.tcl (and with `-out benches tia_model` the benches' TIA load, benches/tia_model.sp) |
+| `bin/pumgy regulator -corner C -dir D` | runs the regulator's own bench at one corner; signoff runs it as the bench reg |
+| `bin/pumgy notch BENCH -corner C -dir D` | runs one of the notch's benches (tune, rgyr, supply or depth) at one corner; signoff runs each as the bench of that name |
+| `bin/pumgy predict` | prints the sizer's figures of the notch's benches at every corner, to set beside signoff's |
 | `bin/pumgy eq gyrator`, `bin/pumgy eq tia` | print the paper's equations for the gyrator and the TIA model as a table |
 
 `make check` fails when a test fails or when signoff gives SIGNOFF FAIL. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of open items, which `make check` prints.
@@ -41,13 +44,13 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | bin/pumgy | command front end |
 | lib/pumgy/ | Tcl package: design file reader, netlist writer, ngspice runner, corners, kit tables, equations, the gyrator model and the sizer |
 | design/notch.tcl | the design file, the one source of sizes, written by `bin/pumgy size` |
-| cells/ | generated SPICE netlists of gm_unit, cgyr_bank and notch_core, the schematics for LVS |
+| cells/ | generated SPICE netlists of gm_unit, cgyr_bank, notch_core, rail_regulator and the top cell notch, the schematics for LVS |
 | layout/ | Magic Tcl layout generators and the KLayout layout check |
 | benches/ | ngspice decks and templates, and the generated TIA model |
 | signoff/ | notch.toml, notch.limits.toml (copy of the specification) and pending |
-| doc/ | notes on gm_unit and the layout check, and the design review table |
+| doc/ | notes on the sizer, the cells, the regulator, the notch's benches and the layout check, and the design review table |
 | tests/ | tcltest suites (tests/all.tcl), cases and planted faults |
 
 ## Status
 
-The sizer (Sizing the notch, in doc/) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (gm_unit: the switched Nauta unit). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (Device, inverter and kit tables), and the equations of the front-end paper are checked against ngspice AC on linear models (Equations of the notch and the TIA). The notch core and the Cgyr bank have their netlists, and the sizer's model agrees with ngspice AC on the transistor core within 1.2 % in frequency at every corner, with its Re Z at full Gm 1.0 to 2.2 ohm low, which the sizer's allowance covers (notch_core and cgyr_bank). The rail regulator has its netlist, sized by the sizer, and its own bench, whose rows regulator_* are met on the schematic at every corner (Rail regulator). Its loads in that bench are the gm_unit schematic, and it is neither laid out nor run with mismatch. The rest of the plan (the whole notch and its benches, the bank's, the regulator's and the notch's layout) is not built yet, and every specification row is open in signoff/pending.
+The sizer (Sizing the notch, in doc/) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (gm_unit: the switched Nauta unit). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (Device, inverter and kit tables), and the equations of the front-end paper are checked against ngspice AC on linear models (Equations of the notch and the TIA). The notch core and the Cgyr bank have their netlists, and the sizer's model agrees with ngspice AC on the transistor core within 1.2 % in frequency at every corner, with its Re Z at full Gm 1.0 to 2.2 ohm low, which the sizer's allowance covers (notch_core and cgyr_bank). The rail regulator has its netlist, sized by the sizer, and its own bench, whose rows regulator_* are met on the schematic at every corner (Rail regulator). Its loads in that bench are the gm_unit schematic, and it is neither laid out nor run with mismatch. The top cell notch joins the core and the regulator, and its tune, rgyr, supply and depth benches run on the schematic at every corner, where tune_low, tune_high, rgyr, passive and supply_current are met (The notch and its benches). The rest of the plan (the mismatch, settling and start-up benches, the control step, and the bank's, the regulator's and the notch's layout) is not built yet, and every specification row is open in signoff/pending, the rows met on the schematic because the notch has no layout.
