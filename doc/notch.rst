@@ -66,7 +66,7 @@ The depth bench loads each pin with the TIA model of the front-end paper's Fig. 
 Results on the schematic
 ------------------------
 
-From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply and depth on this design. The lowest notch is at w1_1_15 and the highest at w5_5_0 at every corner, the worst Re Z at full Gm at w5_5_15, the least Re Z at w5_5_0, and the least depth at w5_5_15.
+From the sign-off run of ``make check`` on a clean clone of 1ff2773 (the benches' items ROW/schematic). Earlier runs of ``signoff sim signoff/notch.toml BENCH --schematic`` gave the same figures for tune, rgyr and supply. The lowest notch is at w1_1_15 and the highest at w5_5_0 at every corner, the worst Re Z at full Gm at w5_5_15, the least Re Z at w5_5_0, and the least depth at w5_5_15.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 3.99
      - 2.75
      - 0.939
-     - 27.6
+     - 28.7
    * - tt_m40
      - 17.93
      - 107.19
@@ -97,7 +97,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 3.04
      - 2.32
      - 1.093
-     - 29.7
+     - 30.7
    * - tt_85
      - 17.41
      - 100.95
@@ -106,7 +106,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 6.55
      - 3.14
      - 0.819
-     - 24.5
+     - 25.6
    * - ss_m40
      - 14.37
      - 89.71
@@ -115,7 +115,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 3.49
      - 1.99
      - 1.190
-     - 29.2
+     - 30.5
    * - ss_85
      - 14.11
      - 85.09
@@ -124,7 +124,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 5.69
      - 2.66
      - 0.909
-     - 25.4
+     - 26.8
    * - ff_m40
      - 22.94
      - 130.75
@@ -133,7 +133,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 2.27
      - 2.79
      - 0.999
-     - 30.7
+     - 31.5
    * - ff_85
      - 21.93
      - 122.14
@@ -142,7 +142,7 @@ From ``signoff sim signoff/notch.toml BENCH --schematic`` for tune, rgyr, supply
      - 10.78
      - 3.83
      - 0.736
-     - 21.1
+     - 22.1
    * - limit
      - at most 25
      - at least 80
@@ -161,7 +161,7 @@ Checks
 tests/notch.test and tests/regulator.test hold the benches' own figures to other methods at tt_27:
 
 - The bench's notch and Re Z of w1_1_15 and w5_5_0 against eqs. (3) and (2) in their full form, with gm and go from an operating point of one unit at the bench's rail (benches/gm_unit_free_trip.sp and gm_unit_op.sp) and the sizer's capacitance at P and G. The notch must agree within 1 % (0.13 % and 0.40 % on this design). The equations leave out the units' gate-drain coupling, which takes Re Z down as the notch rises, to about a quarter of theirs at w5_5_0, so Re Z is held at w1_1_15 only, where the equations must read it 0 to 30 % high (15.5 %).
-- The depth of w5_5_0 against a hand figure, 20 log10 \|R + 2 Zif\| / R with R the bench's Re Z and Zif one TIA model's input impedance at the notch, within 3 dB (33.6 dB against 34.9 dB; the hand figure leaves out the current that the all-off notch still draws).
+- The depth of w5_5_0 against a hand figure, 20 log10 \|R + 2 Zif\| / R with R the bench's Re Z and Zif one TIA model's input impedance at the notch, within 3 dB (33.6 dB against 35.1 dB; the hand figure leaves out the current that the all-off notch still draws).
 - The supply bench's current at full Gm against the regulator's own bench at its highest word, which holds the same regulator and units with the units' ports at their trip point, within 1 %.
 - The bracket's verdict one step inside and outside either edge, the worst picks with unequal values in both orders, a word missing from the results, the operating-point reader on a garbled line and a dump without the rail, and the TIA load against ngspice AC.
 
