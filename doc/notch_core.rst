@@ -53,7 +53,7 @@ tests/transistor.test holds the sizer's model and the paper's equations to ngspi
      - -2.1 %
      - +422 %, a listed miss
 
-The sizer's notch frequency meets its target everywhere. Its Re Z misses at the full-Gm words, where the unit's cross-coupled excess of 0.05 leaves go a difference of the loads' gm, about half of what it would be without it. The model's go is low by a few percent of the larger, uncancelled figure, and Re Z at full Gm (2 to 16 ohm) is mostly go, so the model reads it 1.0 to 2.2 ohm low (2.4 against 3.9 ohm at tt_27 with the bank off). The rgyr row takes the model's worst Re Z at full Gm times an allowance for this (1.05 + 0.45 (F - 1), 1.45 for this unit; Sizing the notch, The search), and transistor-3.3 holds that product to ngspice's worst at every corner. A design without excess agreed within 4 % at every case (Sizing the notch, The search).
+The sizer's notch frequency meets its target everywhere. Its Re Z misses at the full-Gm words, where the model reads it 1.0 to 2.2 ohm low (2.4 against 3.9 ohm at tt_27 with the bank off). The cause was found with the whole notch's benches. The cross-coupled inverters are drawn in fingers 5.2 % wider than the diode loads, the kit gives the wider finger 0.7 % less gm per um, and so the unit's go is about 8 % above the model's, which the gate-drain coupling at full Gm turns into 20 to 40 % of Re Z (Sizing the notch, The notch against the sizer). The rgyr row takes the model's worst Re Z at full Gm times an allowance for this (1.05 + 0.45 (F - 1), 1.45 for this unit; Sizing the notch, The search), and transistor-3.3 holds that product to ngspice's worst at every corner. A design without excess agreed within 4 % at every case (Sizing the notch, The search).
 
 The equations miss Re Z at most words. They leave out the units' gate-drain coupling, whose feedforward in y21 takes a large part of Re Z away at full Gm near 100 MHz: on a design without excess the sizer's model without that coupling gave 20.7 ohm at tt_27 with the bank off, as the equations gave 20.8 ohm, where AC gave 10.1 ohm. They also leave out the conductance of the disabled units, which at ff_85 raised Re Z of the 1 plus 1 words by about a quarter on that design. The sizer's model holds both. Why the equations read the 1 plus 1 words 10 to 25 % high at the other corners is not analysed yet.
 

@@ -67,7 +67,7 @@ The bench
 
 benches/regulator.sp drives ten units of gm_unit at their trip point from the regulator: the first Gm1 unit, whose ports are held at the trip point of the first Gm2 unit so that its gm can be measured at 1 kHz, the first Gm2 unit and eight more, each with its enable inverter on vdd as in the notch. The lowest word is the first unit of each of Gm1 and Gm2, the highest word all ten. ``bin/pumgy regulator`` fills the deck, runs it, reads the waveforms and prints the figures. signoff runs it as the command of the bench reg with the regulator's netlist that signoff gives (the schematic until the regulator is laid out). The units are the committed gm_unit schematic, not the extracted unit, because a 2 us transient of ten extracted units had not finished after 10 minutes of one core. The bench copies the regulator's netlist with probes added: a source in series with the buffer's feedback input, a current source into that input, and capacitors that hold vset and the pass device's gate in AC when set to 1 F.
 
-ngspice's operating-point search found a second solution of the loops at ff -40 C, with the rail near vdd and 3.5 times the target gm, so the bench starts the search from the design file's predicted vddg and the set point that the divider asks for there. At each word the bench takes the operating point and the held gm, then the buffer's loop gain with vset held. Middlebrook's double injection at the feedback input gives the loop gain T from the voltage ratio Tv and the current ratio Ti, T = (Tv Ti - 1)/(Tv + Ti + 2). A loop with gain above 1 at 100 Hz is regulated and must cross unity with a phase margin of 60 degrees or more below the rail pole (the -3 dB point of the rail's impedance with vset and the pass device's gate held). A saturated loop has no crossover, and there the pass device's source-gate voltage must be 1.15 V or more and the drop of pass device, header and footer 10 mV or less (third review R3.1 and R3.4). Then a 2 mV offset is planted in the series source at the highest word (R3.2). Two transients follow, the word step from the lowest to the highest word and back, and turn-on from all-off with vdd steady. For each event vddg's peak-to-peak in the last 2 us of the 20 us after it is held to 0.1 of that in the first 2 us (R2.1), and its mean there to 2 mV of the operating point, and its peak-to-peak there to 1 mV, about 1 % of gm. The last row catches a rail that keeps ringing after a large first excursion, which the decay ratio alone can pass. The supply current 20 us after turn-on is held to 0.9 to 1.1 of the operating-point current (DR3).
+ngspice's operating-point search found a second solution of the loops at ff -40 C, with the rail near vdd and 3.5 times the target gm, so the bench starts the search from the design file's predicted vddg and the set point that the divider asks for there. That set point was at first worked out as a quotient of the design file's whole-number lengths and came out as 0 V. Once corrected, ``signoff sim signoff/notch.toml reg --schematic`` gave the same rail, gm and current at every corner. At each word the bench takes the operating point and the held gm, then the buffer's loop gain with vset held. Middlebrook's double injection at the feedback input gives the loop gain T from the voltage ratio Tv and the current ratio Ti, T = (Tv Ti - 1)/(Tv + Ti + 2). A loop with gain above 1 at 100 Hz is regulated and must cross unity with a phase margin of 60 degrees or more below the rail pole (the -3 dB point of the rail's impedance with vset and the pass device's gate held). A saturated loop has no crossover, and there the pass device's source-gate voltage must be 1.15 V or more and the drop of pass device, header and footer 10 mV or less (third review R3.1 and R3.4). Then a 2 mV offset is planted in the series source at the highest word (R3.2). Two transients follow, the word step from the lowest to the highest word and back, and turn-on from all-off with vdd steady. For each event vddg's peak-to-peak in the last 2 us of the 20 us after it is held to 0.1 of that in the first 2 us (R2.1), and its mean there to 2 mV of the operating point, and its peak-to-peak there to 1 mV, about 1 % of gm. The last row catches a rail that keeps ringing after a large first excursion, which the decay ratio alone can pass. The supply current 20 us after turn-on is held to 0.9 to 1.1 of the operating-point current (DR3).
 
 Results on the schematic
 ------------------------

@@ -234,6 +234,31 @@ test notch-6.3 {the full-Gm word's notch against the equations, tt_27} -body {
     list [expr {abs($fe / $f - 1) < 0.01}] [expr {$re > $r}]
 } -result {1 1}
 
+# Every word starts from the node voltages of the full-Gm operating point,
+# so that its own converges without gmin stepping. At ff_m40, where the
+# regulator has a second operating point in ngspice's search, two words
+# started that way must give the notch and Re Z that they give when started
+# from the design's predicted rail and set point alone, as the full-Gm
+# operating point itself is.
+test notch-6.4 {words started from the full-Gm operating point agree with words started from the predicted rail, ff_m40} -body {
+    set dir [makeDirectory start_ff_m40]
+    set design [design]
+    set words {{1 1 0} {5 5 15}}
+    set op [pumgy::notch::operating_point $design [models ff_m40] [cells] 1.2 ff_m40 [file join $dir op]]
+    set started [pumgy::notch::search $design [models ff_m40] [cells] 1.2 ff_m40 $words $op [file join $dir started]]
+    set rail [dict get $design regulation vddg_v ff_m40]
+    set nodes [dict create xdut.vddg $rail xdut.xreg.vset [expr {$rail * [pumgy::regulator::Divider $design]}]]
+    set alone [pumgy::notch::search $design [models ff_m40] [cells] 1.2 ff_m40 $words [dict create nodes $nodes] \
+        [file join $dir alone]]
+    set apart 0.0
+    foreach word $words {
+        foreach a [dict get $started $word] b [dict get $alone $word] {
+            set apart [expr {max($apart, abs($a / $b - 1))}]
+        }
+    }
+    list [dict size $nodes] [expr {$apart < 1e-4}] [expr {abs([dict get $op vddg] - 0.999) < 0.01}]
+} -result {2 1 1}
+
 # The depth by hand: with the notch at its resonance and the TIA's peak on
 # it, the TIA keeps the share R / (R + 2 Zif) of the port current, where R is
 # the bench's Re Z and Zif one TIA model's input impedance. The off state's

@@ -74,6 +74,12 @@ test regulator-1.5 {the startup_removed patch applies to the committed netlist a
     list $removed [string match "Deliberate test bug*" [lindex $first 0]]
 } -result {xstart 1}
 
+# The set point that the bench's search starts from; the design file gives
+# the lengths as whole numbers, whose quotient in expr would be 0
+test regulator-1.6 {the divider's share from the design file's lengths} -body {
+    format %.4f [pumgy::regulator::Divider $::regulator_test::design]
+} -result 0.7532
+
 # readers
 test regulator-2.1 {a waveform row with a word in it is refused} -body {
     set path [makeFile " time v(vddg)\n 0 1\n 1e-9 1\n 2e-9 x\n 3e-9 1\n 4e-9 1" garbled_wave]

@@ -302,12 +302,14 @@ test transistor-3.1 {the sizer's notch frequency at every corner and corner word
     misses sizer 0 0.05
 } -result {}
 
-# Listed misses. The units' cross-coupled excess of 0.05 leaves go a
-# difference of the loads' gm, about half of what it would be without it,
-# and the model's go is low by a few percent of that larger figure; at
-# full Gm Re Z is 2 to 16 ohm and mostly go, so the model reads it 1.0 to
-# 2.2 ohm low. The rgyr row takes the model's worst times its allowance, which
-# transistor-3.3 holds to ngspice's worst.
+# Listed misses. The cross-coupled inverters are drawn in fingers 5.2 %
+# wider than the diode loads, and the kit gives the wider finger 0.7 % less
+# gm per um, so the unit's go is about 8 % above the model's at tt_27 (88.4
+# against 81.1 uS). The units' gate-drain coupling cancels about three
+# quarters of the go term of Re Z at full Gm, which turns that into 20 to
+# 40 %. The rgyr row takes the model's worst times its allowance, which
+# transistor-3.3 holds to ngspice's worst (Sizing the notch, The notch
+# against the sizer).
 test transistor-3.2 {the sizer's Re Z at the notch within 15 %} -body {
     misses sizer 1 0.15
 } -result {{tt_27 full_off} {tt_27 full_on} {tt_m40 full_off} {tt_m40 full_on} {tt_85 full_off} {tt_85 full_on} {ss_m40 full_off} {ss_m40 full_on} {ss_85 full_off} {ss_85 full_on} {ff_m40 full_off} {ff_m40 full_on}}

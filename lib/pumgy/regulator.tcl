@@ -89,12 +89,13 @@ proc ::pumgy::regulator::Units {design} {
 }
 
 # the share of vddg that the rail divider feeds the buffer, from the
-# resistors' lengths (equal width and type)
+# resistors' lengths (equal width and type), which the design file may
+# give as whole numbers
 proc ::pumgy::regulator::Divider {design} {
     set devices [dict get [::pumgy::design::regulation $design] devices]
     set top [dict get $devices divider_top high l]
     set bottom [dict get $devices divider_bottom high l]
-    expr {$bottom / ($top + $bottom)}
+    expr {double($bottom) / ($top + $bottom)}
 }
 
 # The rows of a file that ngspice's wrdata wrote, after its line of names,
