@@ -162,7 +162,7 @@ tests/notch.test and tests/regulator.test hold the benches' own figures to other
 
 - The bench's notch and Re Z of w1_1_15 and w5_5_0 against eqs. (3) and (2) in their full form, with gm and go from an operating point of one unit at the bench's rail (benches/gm_unit_free_trip.sp and gm_unit_op.sp) and the sizer's capacitance at P and G. The notch must agree within 1 % (0.13 % and 0.40 % on this design). The equations leave out the units' gate-drain coupling, which takes Re Z down as the notch rises, to about a quarter of theirs at w5_5_0, so Re Z is held at w1_1_15 only, where the equations must read it 0 to 30 % high (15.5 %).
 - The depth of w5_5_0 against a hand figure, 20 log10 \|R + 2 Zif\| / R with R the bench's Re Z and Zif one TIA model's input impedance at the notch, within 3 dB (33.6 dB against 35.1 dB; the hand figure leaves out the current that the all-off notch still draws).
-- The supply bench's current at full Gm against the regulator's own bench at its highest word, which holds the same regulator and units with the units' ports at their trip point, within 1 %.
+- The supply bench's current and rail at full Gm against the regulator's own bench at its highest word, which holds the same regulator and units with the units' ports at their trip point, within 1 % and 1 mV.
 - The bracket's verdict one step inside and outside either edge, the worst picks with unequal values in both orders, a word missing from the results, the operating-point reader on a garbled line and a dump without the rail, and the TIA load against ngspice AC.
 
 The step figure is checked in tests/measure.test on lists with unequal steps in both orders, frequencies just inside and outside the range, and garbled input, and the word list in tests/words.test, where results with one word missing fail.

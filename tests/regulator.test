@@ -141,7 +141,7 @@ test regulator-3.2 {the held gm at the highest word equals the unit bench's gm a
 # The notch's supply bench against a second simulation: this bench holds
 # the same regulator and ten units at the highest word, with the units'
 # ports at their trip point instead of in the gyrator
-test regulator-3.4 {the notch's vdd current at full Gm equals this bench's at the highest word within 1 %} -body {
+test regulator-3.4 {the notch's vdd current and rail at full Gm equal this bench's at the highest word within 1 % and 1 mV} -body {
     lassign [::regulator_test::bench tt_27 tt_27] figures dir
     set corner [pumgy::corners::find $::regulator_test::corners tt_27]
     set cells [join [lmap cell {gm_unit cgyr_bank notch_core rail_regulator notch} {
@@ -152,6 +152,9 @@ test regulator-3.4 {the notch's vdd current at full Gm equals this bench's at th
     set ratio [expr {[dict get $notch idd_full_ma] / [dict get $figures supply_hi_ma]}]
     if {abs($ratio - 1) > 0.01} {
         error "notch [dict get $notch idd_full_ma] mA, regulator bench [dict get $figures supply_hi_ma] mA"
+    }
+    if {abs([dict get $notch vddg_full_v] - [dict get $figures vddg_hi_v]) > 1e-3} {
+        error "notch's rail [dict get $notch vddg_full_v] V, regulator bench's [dict get $figures vddg_hi_v] V"
     }
     return ok
 } -result ok
