@@ -57,7 +57,7 @@ Each bench is run by signoff as a command, ``tclsh bin/pumgy notch BENCH``, on t
      - the 16 Cgyr words at full Gm
      - depth_db, the least over the words
 
-The port is driven by 1 A differentially, with 1 Gohm from each pin to ground for DC, so v(inp) - v(inn) is Z. For each word the bench sweeps a bracket from a third to three times the eq. (3) notch, taken with the design's gm target at the corner and the sizer's capacitance at G and Cnotch, at 50 points a decade. The notch is the first rising zero of Im Z, found by linear interpolation, and Re Z is read there. The run fails if Im Z is not negative at the lower edge, if the crossing lies within one step of either edge, or if no crossing is found. On the 40 rgyr words at tt_27 the interpolated figures differed from a second sweep of 21 points over the step that holds the crossing by at most 4e-5 in frequency and 7e-4 in Re Z, so the second sweep was dropped. The step figure is the largest ratio between neighbouring notches of every legal word inside 25 to 80 MHz, as the sizer takes it.
+The port is driven by 1 A differentially, with 1 Gohm from each pin to ground for DC, so v(inp) - v(inn) is Z. For each word the bench sweeps a bracket from a third to three times the eq. (3) notch, taken with the design's gm target at the corner and the sizer's capacitance at G and Cnotch, at 50 points a decade. The notch is the first rising zero of Im Z, found by linear interpolation, and Re Z is read there. The run fails if Im Z is not negative at the lower edge, if the crossing lies within one step of either edge, or if no crossing is found. On the 40 rgyr words at tt_27 the interpolated figures differed from a second sweep of 21 points over the step that holds the crossing by at most 4e-5 in frequency and 7e-4 in Re Z, so the second sweep was dropped. The step figure is the largest ratio between neighbouring notches of every legal word inside 25 to 80 MHz, as the sizer takes it. The row's wording ends with "at full Gm", but the full-Gm words alone reach down only to 79 MHz at tt_27 (w5_5_15) and cannot cover the range. The bench therefore takes every legal word, as the sizer does.
 
 All words of a corner run in one ngspice process, and each word's sweep starts with a new operating point, which is most of the cost. The bench first finds the operating point at full Gm, starting from the design's predicted rail and set point as the regulator's bench does, and then starts every word from that point's node voltages (``.nodeset``). Each word, the 1 plus 1 words included, then converges directly, and 40 words at tt_27 took 5.0 s. Started from the predicted rail and set point alone, the same 40 words took 24.6 s, and with a node set on the rail alone every operating point fell back to gmin stepping, about 0.75 s a word. A corner of the tune bench takes about a minute. tests/notch.test (notch-6.4) holds two words at ff_m40, where the regulator has a second operating point in ngspice's search, started both ways to 1e-4.
 
