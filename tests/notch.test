@@ -275,4 +275,17 @@ test notch-7.1 {the depth of the full-Gm word against the hand figure, tt_27} -b
     list [expr {abs($bench - $hand) < 3}] [expr {[dict get $figures depth_db] <= $bench}] [format %.0f $bench]
 } -result {1 1 34}
 
+# the sizer's figures of the benches
+test notch-8.1 {the sizer's figures are its model's notches of the words the benches pick, tt_27} -body {
+    set figures [pumgy::notch::predictions [design] tt_27]
+    set low [pumgy::notch::predict [design] tt_27 {1 1 15}]
+    set high [pumgy::notch::predict [design] tt_27 {5 5 0}]
+    set worst [pumgy::notch::predict [design] tt_27 {5 5 15}]
+    list [expr {[dict get $figures f_low_mhz] == [dict get $low f] * 1e-6}] \
+        [expr {[dict get $figures f_high_mhz] == [dict get $high f] * 1e-6}] \
+        [expr {[dict get $figures rgyr_max_ohm] == [dict get $worst r]}] \
+        [expr {[dict get $figures rgyr_min_ohm] == [dict get $high r]}] [dict get $figures missing] \
+        [expr {abs([dict get $figures vddg_full_v] - [dict get [design] regulation vddg_v tt_27]) < 1e-3}]
+} -result {1 1 1 1 0 1}
+
 cleanupTests
