@@ -60,6 +60,21 @@ views: design
 	cp $(CELLS:%=build/cells/%.spice) cells/
 	cp build/benches/tia_model.sp benches/
 
+# The mismatch bench at SAMPLES seeds and every corner, outside CI; run with
+# make -j for one ngspice per job
+SAMPLES ?= 300
+CORNERS ?= tt_27 tt_m40 tt_85 ss_m40 ss_85 ff_m40 ff_85
+MONTECARLO = $(foreach corner,$(CORNERS),$(foreach seed,$(shell seq 1 $(SAMPLES)),build/montecarlo/$(corner)/$(seed).txt))
+
+.PHONY: montecarlo
+montecarlo: $(MONTECARLO)
+	bin/pumgy montecarlo
+
+build/montecarlo/%.txt: $(DESIGN) $(CELLS:%=cells/%.spice)
+	@mkdir -p $(@D)
+	bin/pumgy notch mismatch -corner $(notdir $(*D)) -seed $(*F) -dir build/montecarlo/runs/$* > $@.part
+	mv $@.part $@
+
 test:
 	tclsh tests/all.tcl
 

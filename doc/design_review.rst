@@ -26,7 +26,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - A regulator stuck at zero current leaves every unit off. vdiff then reads about 0 mV and the supply current about 0 mA, so both start-up checks pass. Turn-on from all-off restarts the regulator with vdd already up, which a ramp-only bench never tries.
      - A second start-up event (every Gm unit switched on from all-off with vdd steady) and a new binding row, startup_current, held to 0.9 to 1.1 of the operating-point current.
-     - The regulator's own bench (Rail regulator, The bench) switches the highest word on from all-off with vdd steady, and the row regulator_turnon_current holds the supply current 20 us later to 0.9 to 1.1 of the operating point at every corner (1.000 to 1.01 on the schematic). The fault startup_removed takes the start-up device out and is caught by that row. Still to come: the notch's startup bench with both events for the startup and startup_current rows, to which the fault then moves.
+     - The regulator's own bench (Rail regulator, The bench) switches the highest word on from all-off with vdd steady, and the row regulator_turnon_current holds the supply current 20 us later to 0.9 to 1.1 of the operating point at every corner (1.000 to 1.01 on the schematic). The notch's start-up bench (The notch and its benches, Start-up) runs both events at all seven corners, power-up with every Gm unit on and turn-on from all-off at the lowest and the highest word, with each pin loaded by the TIA model, and holds the supply current 20 us after each to 0.9 to 1.1 of the operating point (row startup_current; 1.0000 to 1.0002 on the schematic). The fault startup_removed takes the start-up device out and is caught by startup_current, where the ratio falls to between 6e-8 and 0.16 at every corner.
    * - DR4
      - high
      - At ss -40 C the unit current falls about 10 % per 10 mV of header drop, so the header must stay within about 10 mV, which needs a limit of about 1.1 to 1.3 mA per unit there. A poly-resistor reference rises 1.9 to 2.5 times to ff 85 C, giving 16 to 21 mA at full Gm against the 15 mA row, and a 1.2 mA cap leaves Rgyr at about 26 to 28 ohm at ss -40 C.
@@ -51,7 +51,7 @@ This is the project's own table of the findings of "Design review of the PUMGY p
      - high
      - The conversion is the magnitude of a near zero-mean ratio, and its logarithm has a long tail toward very good samples. Mean plus three sigma of the dB values sits about 23 dB above the per-component sigma and would demand a sigma of 0.068 %.
      - The specification holds the magnitude in percent, with its 3-sigma point at most 1 % (-40 dB). The budget is then about 0.7 % at ss -40 C.
-     - Step 5 builds the mismatch bench for dm_to_cm at all seven corners with 40 samples, and step 8 runs it after extraction. The same step checks one sample's conversion against a hand calculation from that sample's simulated Gm2 half-to-half imbalance.
+     - The mismatch bench of the whole notch (The notch and its benches, Mismatch) reports the conversion as |icm / idm| in percent, and signoff holds its mean plus three sigma over 40 samples to 1 % at all seven corners. On the schematic it comes to 0.60 to 1.14 %, over the row at the three -40 C corners. Step 8 runs it after extraction.
    * - DR9
      - high
      - Three planted faults were bound to rows that cannot catch them. A placement asymmetry sits in both copies of one extracted cell and cancels in fI - fQ. A Gm2 inverter at half of 0.35 um has no pfet_01v8_lvt model, and a crash is no catch. At 0.7 um one inverter of twelve moves Rgyr by -5 to +8 %, and one finger of a 31-unit bank moves the lowest notch by 1.6 %.
@@ -81,7 +81,7 @@ A second review of the plan, made by reading it, found two problems with the rai
      - high
      - No row can see the regulator oscillate. Every unit loads vddg alike, so the rail load at the lowest word (one unit in Gm1 and one in Gm2) is a quarter of that at full Gm, and the rail pole moves by four times. For 8 and 2 enabled units out of 8 the bench gives a load ratio of 3.99 to 4.00 at every rail at tt 27 C and ss -40 C. At ff 85 C the six disabled units leak, and the ratio is 4.00 at 0.9 V, 3.98 at 1.0 V and 3.56 at 1.2 V, a rail that corner does not regulate to. The trip point moves by 0.38 to 0.42 V per volt of rail, so ripple on vddg reaches every gyrator node as common mode. The settling row kicks the port differentially and sees only the differential ringing, the startup row reads differential DC, startup and startup_current run only with every unit on, and the AC rows linearise at an operating point.
      - The settling and start-up benches also record vddg at the lowest and the highest word, after a load step and after turn-on, and fail if its ringing does not decay.
-     - The regulator's bench steps from the lowest to the highest word and back and turns the highest word on from all-off, and its rows regulator_step_up_decay, regulator_step_down_decay and regulator_turnon_decay hold vddg's ringing to 0.1 and the rows regulator_*_ripple hold its peak-to-peak 20 us after each event to 1 mV (the worst on the schematic is 0.14 mV, at ss -40 C after turn-on). The rule also stands in the reasons of the pending rows notch:spec:settling and notch:spec:startup for the notch's own benches.
+     - The regulator's bench steps from the lowest to the highest word and back and turns the highest word on from all-off, and its rows regulator_step_up_decay, regulator_step_down_decay and regulator_turnon_decay hold vddg's ringing to 0.1 and the rows regulator_*_ripple hold its peak-to-peak 20 us after each event to 1 mV (the worst on the schematic is 0.14 mV, at ss -40 C after turn-on). The notch's own benches do the same on the whole notch: the settling bench steps between the lowest and the highest notch's words (rows regulator_word_step_*) and the start-up bench turns the lowest and the highest word on from all-off (rows regulator_notch_turnon_*), each holding the decay to 0.1 and the late ripple to 1 mV (The notch and its benches).
    * - R2.2
      - high
      - The rail decoupling cannot be the regulator's dominant pole within the area row. Every capacitor is MiM at about 2 fF/um2, and the area budget holds no decoupling. At tt 27 C one unit presents 2.71 mS to a 1.0 V rail (4.47 mS with the common mode held), so 8 units load the rail with 21.7 mS. Even 140 pF (70,000 um2) puts the rail pole at 24.6 MHz at full Gm, and a loop gain of 20 crosses unity near 490 MHz. A 1 MHz rail pole at full Gm needs about 3.4 nF, or 1.7 mm2. At ff 85 C and 0.9 V one unit presents 4.65 mS, which puts the pole at 42 MHz with 140 pF.
@@ -116,12 +116,12 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - Unit gm moves by 0.6 to 0.9 % per mV of rail. The per-copy budget of the I/Q row is 0.71 % and the units take 0.54 %, so the rail buffer alone would need an offset under 0.5 mV at one sigma, and 1 mV gives a 3-sigma spread of 4.4 % against 3 %.
      - The replica runs on vddg, so the slow outer loop integrates the buffer's offset away, and each copy of the notch has its whole regulator inside the mismatch bench.
-     - The regulator's bench plants 2 mV in series with the buffer's feedback input at the highest word. vset moves by 2.0 mV and the held gm by under 0.003 % at every corner (row regulator_offset_gm, at most 0.1 %). Still to come: the mismatch bench with each copy's own regulator, for which the replica's own trip-point mismatch is the larger risk (Rail regulator, Not done yet).
+     - The regulator's bench plants 2 mV in series with the buffer's feedback input at the highest word. vset moves by 2.0 mV and the held gm by under 0.003 % at every corner (row regulator_offset_gm, at most 0.1 %). The mismatch bench holds two copies, each with its own regulator, and finds the regulators' own mismatch far larger than the rail buffer's offset: the I/Q difference has a sigma of 8.7 to 11.8 % over 40 samples per corner, against 0.36 % for the two cores on one ideal rail. The gm reference must be resized (The notch and its benches, Mismatch).
    * - R3.3
      - high
      - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
      - The sizer bounds the cancellation by the 3-sigma low point of Re Z at the lowest word and the smallest Cgyr word, and the mismatch bench steps to that word in the same ngspice runs and fails any sample below 1 ohm.
-     - The sizer bounds the low point with the mismatch table (Sizing the notch, The gyrator model). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. Still to come: the passive row under mismatch in the mismatch bench, every sample at 1 ohm or more. signoff refuses a pending row for a specification row that does not exist yet, so the open list carries it in the reason of notch:spec:passive until the row is added.
+     - The sizer bounds the low point with the mismatch table (Sizing the notch, The gyrator model). The chosen design has an excess of 0.05 and a predicted low point of 3.5 ohm at ss -40 C, where a design without excess had 59 ohm; an earlier candidate with an excess of 0.05 in fewer, larger units was ruled out at 0.91 ohm. The mismatch bench steps to the 1 plus 1 word with the bank off in every sample, and the project row passive_mismatch holds the lesser Re Z of the two copies to 1 ohm or more. Over 40 samples per corner the least was 13.7 ohm (ss_m40).
    * - R3.4
      - medium
      - At ss -40 C the loop is saturated and the pass device is in triode, so the loop gain is about -41 dB and never crosses unity. A bench that demands a phase margin there either always fails or skips.
@@ -133,7 +133,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - The decoder emits only words with at least one unit in each of Gm1 and Gm2 and all-off, applies a word at one edge through an update latch, and resets to all-off. The benches take their words from the decoder.
      - The word list is written once, in lib/pumgy/words.tcl. The sizer's evaluation and the notch's benches take their words from it, and tests/words.test fails a word with Gm1 or Gm2 empty and results with one word missing. Still to come: the decoder built on the same list, and the control tests and co-simulation in step 7 (pumgy:control).
 
-The review makes two smaller points. In a stand-in bias loop without its start-up device, leakage restarted the loop within 20 us at 27 C and 85 C, so the startup_removed fault may be caught only at the -40 C corners. The plan's rail-load figures are corrected to the study's 3.5 mS at a 1 plus 1 word and 14 mS at 2 plus 6 (ss -40 C, first gm_unit). The rail-load bench above gives 1.76 mS per enabled unit on the schematic at ss -40 C and 1.2 V, which agrees.
+The review makes two smaller points. In a stand-in bias loop without its start-up device, leakage restarted the loop within 20 us at 27 C and 85 C, so the startup_removed fault may be caught only at the -40 C corners. On this design's schematic the start-up bench catches it at every corner, with the ratio at 0.16 at ff 85 C the highest. The plan's rail-load figures are corrected to the study's 3.5 mS at a 1 plus 1 word and 14 mS at 2 plus 6 (ss -40 C, first gm_unit). The rail-load bench above gives 1.76 mS per enabled unit on the schematic at ss -40 C and 1.2 V, which agrees.
 
 Open points
 -----------

@@ -36,7 +36,7 @@ A word is written n1 + n2 / code, or w1_1_15 in the benches' output: the first n
 Benches
 -------
 
-Each bench is run by signoff as a command, ``tclsh bin/pumgy notch BENCH``, on the notch's netlist with every cell under it, at all seven corners. Outside signoff, ``bin/pumgy notch BENCH -corner CORNER -dir DIR`` runs it on the committed netlists.
+Each bench is run by signoff as a command, ``tclsh bin/pumgy notch BENCH``, on the notch's netlist with every cell under it, at all seven corners, and the mismatch bench once per sample. Outside signoff, ``bin/pumgy notch BENCH -corner CORNER -dir DIR`` runs it on the committed netlists.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,15 @@ Each bench is run by signoff as a command, ``tclsh bin/pumgy notch BENCH``, on t
    * - depth
      - the 16 Cgyr words at full Gm
      - depth_db, the least over the words
+   * - mismatch
+     - w5_5_8 and w1_1_0, two copies
+     - iq_spread_pct, dm_to_cm_pct, passive_ohm, per sample
+   * - settling (ring)
+     - w5_5_0 and w1_1_15
+     - decay_ratio, the rail after a word step
+   * - startup
+     - w5_5_0 and w1_1_0
+     - vdiff_mv, idd_ratio, the rail after turn-on
 
 The port is driven by 1 A differentially, with 1 Gohm from each pin to ground for DC, so v(inp) - v(inn) is Z. For each word the bench sweeps a bracket from a third to three times the eq. (3) notch, taken with the design's gm target at the corner and the sizer's capacitance at G and Cnotch, at 50 points a decade. The notch is the first rising zero of Im Z, found by linear interpolation, and Re Z is read there. The run fails if Im Z is not negative at the lower edge, if the crossing lies within one step of either edge, or if no crossing is found. On the 40 rgyr words at tt_27 the interpolated figures differed from a second sweep of 21 points over the step that holds the crossing by at most 4e-5 in frequency and 7e-4 in Re Z, so the second sweep was dropped. The step figure is the largest ratio between neighbouring notches of every legal word inside 25 to 80 MHz, as the sizer takes it. The row's wording ends with "at full Gm", but the full-Gm words alone reach down only to 79 MHz at tt_27 (w5_5_15) and cannot cover the range. The bench therefore takes every legal word, as the sizer does.
 
@@ -166,6 +175,33 @@ tests/notch.test and tests/regulator.test hold the benches' own figures to other
 - The bracket's verdict one step inside and outside either edge, the worst picks with unequal values in both orders, a word missing from the results, the operating-point reader on a garbled line and a dump without the rail, and the TIA load against ngspice AC.
 
 The step figure is checked in tests/measure.test on lists with unequal steps in both orders, frequencies just inside and outside the range, and garbled input, and the word list in tests/words.test, where results with one word missing fail.
+
+Mismatch
+--------
+
+The mismatch bench (``tclsh bin/pumgy notch mismatch``, lib/pumgy/mismatch.tcl) holds two copies of the notch, I and Q, each with its own regulator (third review R3.2), under one sample of the kit's mismatch. signoff runs it once per sample, 40 fixed seeds at each of the seven corners, and the rows iq_spread, dm_to_cm and passive_mismatch share those 280 runs (design review DR10). Outside signoff ``-seed N`` sets the sample.
+
+Each port is driven by 1 V differentially at 0 V common mode, so the sources' currents give both the port's impedance, Z = 2 / (ip - in), and the common-mode current. At full Gm and the middle Cgyr word (w5_5_8) the bench finds each copy's notch in the same bracket as the port benches and reports the I/Q difference, 100 (fI - fQ) / mean, and the I copy's conversion |ip + in| / |ip - in| there, in percent. The Q copy's conversion is printed as well (stretch row dm_to_cm_q), so that each sample gives the row one copy. The same run then steps to the lowest word with the smallest Cgyr word (w1_1_0) and reports the lesser Re Z of the two copies (project row passive_mismatch, at least 1 ohm in every sample). Both copies start from the node voltages of one notch without mismatch, found from the predicted rail. Started from the rail alone, one copy's regulator fell into its second operating point with the rail near vdd (one sample of 40 at ss_85), and in four more samples the search overflowed in the kit's resistor model and needed true gmin stepping. A sample takes about 6 s of one core.
+
+Over 40 samples per corner (runs of ``bin/pumgy notch mismatch -seed 1..40`` before that change, 272 of 280 complete) the I/Q difference had a standard deviation of 8.7 to 11.8 %, against the row's 3 % at three sigma. The same two notch cores on one ideal rail without regulators gave 0.36 % over 10 samples at tt_27. The regulators' gm reference therefore sets the spread. Its replica is driven by a 25 mV step from single mirror devices, and the step, the replica's trip point, the injection mirrors and the integrator's pair each hold the unit gm to a few percent at one sigma. The conversion's mean plus three sigma was 0.60 to 1.14 %, over the 1 % row at tt_m40, ss_m40 and ff_m40, and the least Re Z at the lowest word 13.7 ohm (ss_m40). The figures of the sign-off run stand in signoff/pending.
+
+tests/mismatch.test checks the figures' arithmetic and picks, and one sample at tt_27 (seed 3) against the same netlist and seed with one copy at a time driven by a current, as the rgyr bench drives it. Both copies' notches agree within 1e-4 and the I/Q difference within 0.01 %, which also shows that the seed gives each copy the same mismatch in both decks.
+
+``make montecarlo`` runs the bench at 300 seeds at every corner outside CI (``make -j8 montecarlo``; SAMPLES and CORNERS narrow it) into build/montecarlo, and ``bin/pumgy montecarlo`` then draws a histogram of each figure and corner and writes the table doc/montecarlo.rst. The long run has not been made yet.
+
+Settling
+--------
+
+The settling bench (ring, ``tclsh bin/pumgy notch settling``, lib/pumgy/settling.tcl) loads each pin with the TIA model of benches/tia_model.sp at its own values, with co1 at 5 pF and the TIA's peak at 222 MHz. The port is kicked by a differential current pulse of 100 uA for 2 ns with 0.5 ns edges, because a 10 ns pulse has its first spectral null at 100 MHz, on the highest notch. The kick moves v(inp) - v(inn) by 6 to 7.5 mV, and the bench fails if the first window's swing lies outside 1 to 50 mV. The decay ratio is the port's peak-to-peak voltage in the last 200 ns of the 2 us after the pulse over that in the first 200 ns, at w5_5_0 and w1_1_15, and decay_ratio is the larger of the two. The same ngspice run then steps the word from w1_1_15 to w5_5_0 at 1 us and back at 22 us, and vddg is judged over the 20 us after each step in windows of 2 us as in the regulator's bench (rows regulator_word_step_*: decay, late ripple and the settled rail against each word's operating point, second review R2.1). The kicks run with a largest step of 1 ns and the word step with 20 ns. A corner takes about 30 s of one core.
+
+Just after the kick the port rings at about 200 MHz with the TIA's own loop, and the notch's ring reaches the port only through the TIA's low input impedance, so the ratio is 1e-6 or less at every corner. The row as written therefore says little about the notch itself. Its own ring shows at the gyrator node G, which the specification's row does not look at. After the word step up, vddg dips from 0.939 to 0.752 V about 15 ns after eight units switch on at tt_27 and settles within a few microseconds. tests/settling.test holds the decay of the lowest word's ring at tt_27 against (R + 2 Re Zif) / X', with R the rgyr bench's Re Z, Zif the TIA model's input impedance and X' = 4 (Cn + Cp) / (w0 Cn)^2 the slope of the notch's reactance (5.03e6 against 5.07e6 per second, and 17.70 against 17.76 MHz).
+
+Start-up
+--------
+
+The start-up bench (``tclsh bin/pumgy notch startup``, lib/pumgy/startup.tcl, benches/notch_startup.sp) runs in one ngspice process per corner. It first finds the operating point at full Gm with the bank at code 0, starting from the design's predicted rail and set point as the other benches do, and takes its supply current as the reference. Three transients follow. In power-up, vdd ramps from 0 to 1.2 V in 1 us and every enable follows vdd, because logic on the same supply cannot drive a gate above it. Turn-on from all-off, with vdd steady, is run at the lowest word (w1_1_0) and at full Gm (w5_5_0), with the enables rising in 10 ns. Each pin of the port is loaded by the TIA model, because with the port open (1 Gohm to ground) the gyrator oscillated differentially at about 350 MHz and +-0.4 V after power-up at tt_27, drawing 3.5 times the operating current. The schematic is symmetric, so a differential current of 100 uA for 10 ns goes into the port just after each event to give a latch something to grow from. The figures are read in the last 2 us of the 20 us after each event. vdiff_mv is the largest mean differential voltage at P or G after power-up and full-Gm turn-on, and idd_ratio the supply current over the reference for the event farthest from 1 (design review DR3). After each turn-on the bench also reports the decay of vddg, its late peak-to-peak and its lowest value (rows regulator_notch_turnon_*, second review R2.1). A corner takes 21 to 26 s of one core.
+
+On the schematic idd_ratio is 1.0000 to 1.0002 and vdiff_mv stays under 1e-6 mV at every corner, and the worst late ripple of vddg is 0.13 mV at ss_m40, where the outer loop rings. With the start-up device removed (fault startup_removed) the ratio falls to between 6e-8 and 0.16 at every corner. At full-Gm turn-on the headers' gate edges pull vddg to -0.25 to -0.38 V at six corners and to -0.06 V at ff_85, and to -0.03 to -0.07 V at the lowest word. All-off, the off pass device still leaks 0.73 mA at ff_85 (19 % of the full-Gm current) and holds vddg at 96 mV, so the bench accepts up to 0.3 V on vddg as all-off. The bench uses a largest step of 20 ns, which shows a latch but not ringing at the notch. At tt_27 and ff_m40 a 1 ns step gave the same settled current, rail and late differential voltages.
 
 Faults
 ------

@@ -255,7 +255,7 @@ Three faults were found by these transients on the way to this design, and none 
 Checks of the bench
 -------------------
 
-tests/measure.test holds the loop-gain, crossover, pole, ringing and verdict code to analytic cases. These include a damped sine just over and just under the decay limit, and each verdict limit just past both sides. tests/regulator.test checks the probe copy and the waveform readers, and then runs the bench at tt 27 C. At the lowest word the phase margin from Middlebrook's voltage injection alone, read up to 100 MHz, agrees with the double injection to within 3 degrees. The held gm at the highest word agrees with benches/gm_unit.sp, run alone with its rail at the regulator's vddg, to within 0.5 %. The planted fault startup_removed takes the start-up device out of the netlist. With it, the supply current 20 us after turn-on fell to 8e-8 of its operating point at ss -40 C, 0.0013 at tt 27 C and 0.15 at ff 85 C on the design before the start-up sense was changed. signoff's fault run gives the figures for this design.
+tests/measure.test holds the loop-gain, crossover, pole, ringing and verdict code to analytic cases. These include a damped sine just over and just under the decay limit, and each verdict limit just past both sides. tests/regulator.test checks the probe copy and the waveform readers, and then runs the bench at tt 27 C. At the lowest word the phase margin from Middlebrook's voltage injection alone, read up to 100 MHz, agrees with the double injection to within 3 degrees. The held gm at the highest word agrees with benches/gm_unit.sp, run alone with its rail at the regulator's vddg, to within 0.5 %. The planted fault startup_removed takes the start-up device out of the netlist. With it, the supply current 20 us after turn-on fell to 8e-8 of its operating point at ss -40 C, 0.0013 at tt 27 C and 0.15 at ff 85 C on the design before the start-up sense was changed. The fault is now bound to the notch's start-up row startup_current, which catches it at every corner (The notch and its benches, Start-up).
 
 Not done yet
 ------------

@@ -129,6 +129,19 @@ test notch-4.3 {the gm2_half_length patch applies to the committed core and move
         $lengths [string match "Deliberate test bug*" [lindex [split [pumgy::read_file $patch] \n] 0]]
 } -result {{xu2_0 xu2_1 xu2_2 xu2_3 xu2_4} gm2_unit_short {l=0.25 l=0.35} 1}
 
+test notch-4.4 {the gm2_half_length_one_side patch applies to the committed core and shortens INV1 of Gm2 alone} -body {
+    set folder [makeDirectory fault_one_side]
+    file mkdir [file join $folder cells]
+    set core [file join $::root cells notch_core.spice]
+    file copy -force $core [file join $folder cells]
+    set patch [file join $::root tests faults gm2_half_length_one_side.patch]
+    exec patch -s -p1 -d $folder -i $patch
+    set after [split [pumgy::read_file [file join $folder cells notch_core.spice]] \n]
+    set short [lsearch -inline -all -regexp $after {^x[np][1-6] .* l=0\.(25|35) }]
+    list [lsort -unique [lmap line $after {expr {[string match xu2_* $line] ? [lindex $line end] : [continue]}}]] \
+        [lmap line $short {lindex $line 0}] [string match "Deliberate test bug*" [lindex [split [pumgy::read_file $patch] \n] 0]]
+} -result {gm2_unit_one_side {xn1 xp1} 1}
+
 # the TIA model as a load
 test notch-5.1 {the TIA model's impedance against ngspice AC of benches/tia_model.sp} -body {
     set dir [makeDirectory tia]

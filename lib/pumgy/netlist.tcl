@@ -76,7 +76,10 @@ proc ::pumgy::netlist::rail_regulator {design} {
             } else {
                 set size [dict get $regulation devices $entry $side]
             }
-            set multiplier [expr {$count eq "" ? "" : " m=[dict get $regulation counts $count]"}]
+            # The kit's mismatch divides by sqrt(mult), which m does not set,
+            # so both are written, as the kit's xschem symbols do
+            set copies [expr {$count eq "" ? "" : [dict get $regulation counts $count]}]
+            set multiplier [expr {$copies eq "" ? "" : " mult=$copies m=$copies"}]
             switch -- $side {
                 n - p {
                     lassign $nodes drain gate source body

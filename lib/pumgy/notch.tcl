@@ -131,6 +131,17 @@ proc ::pumgy::notch::Nodesets {nodes} {
     join [lmap {name value} $nodes {format ".nodeset v(%s)=%s" $name $value}] \n
 }
 
+# The design's predicted rail at a corner and the set point that the rail
+# divider asks for there, {rail setpoint} in V, where the searches start
+proc ::pumgy::notch::start_point {design corner} {
+    set regulation [::pumgy::design::regulation $design]
+    if {![dict exists $regulation vddg_v $corner]} {
+        return -code error "notch: the design file has no predicted rail at $corner"
+    }
+    set rail [dict get $regulation vddg_v $corner]
+    list $rail [expr {$rail * [::pumgy::regulator::Divider $design]}]
+}
+
 # The operating point at full Gm with the bank off, found from the design's
 # predicted rail, since the regulator's loops have a second operating point
 # in ngspice's search. Returns {idd vddg nodes}, the supply current (A), the
@@ -139,12 +150,7 @@ proc ::pumgy::notch::Nodesets {nodes} {
 proc ::pumgy::notch::operating_point {design models cells supply corner dir} {
     variable port_template
     set notch [::pumgy::design::notch $design]
-    set regulation [::pumgy::design::regulation $design]
-    if {![dict exists $regulation vddg_v $corner]} {
-        return -code error "notch: the design file has no predicted rail at $corner"
-    }
-    set rail [dict get $regulation vddg_v $corner]
-    set setpoint [expr {$rail * [::pumgy::regulator::Divider $design]}]
+    lassign [start_point $design $corner] rail setpoint
     set nodes [file join [file normalize $dir] nodes.txt]
     file delete $nodes
     set blocks [list [Alters $notch [::pumgy::words::full $notch 0] $supply] op \

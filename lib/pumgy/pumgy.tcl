@@ -62,5 +62,9 @@ source [file join $::pumgy::lib measure.tcl]
 source [file join $::pumgy::lib regulator.tcl]
 source [file join $::pumgy::lib words.tcl]
 source [file join $::pumgy::lib notch.tcl]
+source [file join $::pumgy::lib mismatch.tcl]
+source [file join $::pumgy::lib settling.tcl]
+source [file join $::pumgy::lib startup.tcl]
+source [file join $::pumgy::lib montecarlo.tcl]
 
 package provide pumgy 0.1

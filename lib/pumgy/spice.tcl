@@ -183,8 +183,9 @@ proc ::pumgy::spice::fill {template values} {
 }
 
 # Model lines and temperature of a corner of the specification, a dict with
-# process, temp and optionally res and cap (high or low; nominal if absent)
-proc ::pumgy::spice::models {corner} {
+# process, temp and optionally res and cap (high or low; nominal if absent).
+# A seed turns the kit's mismatch on and seeds it, as signoff's samples do.
+proc ::pumgy::spice::models {corner {seed ""}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return -code error "spice: PDK_ROOT is not set, so the kit's models cannot be found"
     }
@@ -215,8 +216,11 @@ proc ::pumgy::spice::models {corner} {
         return -code error "spice: the kit's combined models are not under PDK_ROOT ($::env(PDK_ROOT))"
     }
     set rescap [expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]
-    set lines {
-        {.param MC_MM_SWITCH=0}
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} {
+        return -code error "spice: seed $seed is not a whole number of 1 or more"
+    }
+    set lines [list ".param MC_MM_SWITCH=[expr {$seed eq "" ? 0 : 1}]"]
+    lappend lines {*}{
         {.param MC_PR_SWITCH=0}
         {.param corner_factor=1}
         {.param process_mc_factor=1}
@@ -229,6 +233,9 @@ proc ::pumgy::spice::models {corner} {
             corners/$process.spice corners/$process/specialized_cells.spice \
             rescap/res_$rescap.spice rescap/res_${rescap}__lin.spice] {
         lappend lines ".include [file join $base $file]"
+    }
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
     }
     lappend lines ".temp $temp"
     join $lines \n

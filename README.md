@@ -16,7 +16,8 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 | `make design` | runs the sizer into build/design/notch.tcl, which signoff compares with the committed design file |
 | `bin/pumgy netlist` | writes cells/gm_unit.spice, cgyr_bank.spice, notch_core.spice, rail_regulator.spice and notch.spice from design/notch.tcl (and with `-out benches tia_model` the benches' TIA load, benches/tia_model.sp) |
 | `bin/pumgy regulator -corner C -dir D` | runs the regulator's own bench at one corner; signoff runs it as the bench reg |
-| `bin/pumgy notch BENCH -corner C -dir D` | runs one of the notch's benches (tune, rgyr, supply or depth) at one corner; signoff runs each as the bench of that name |
+| `bin/pumgy notch BENCH -corner C -dir D` | runs one of the notch's benches (tune, rgyr, supply, depth, mismatch with `-seed N`, settling or startup) at one corner; signoff runs each as a bench of signoff/notch.toml |
+| `make -j8 montecarlo` | runs the mismatch bench at 300 seeds at every corner outside CI and writes histograms to build/montecarlo and the table doc/montecarlo.rst (SAMPLES and CORNERS narrow it) |
 | `bin/pumgy predict` | prints the sizer's figures of the notch's benches at every corner, to set beside signoff's |
 | `bin/pumgy eq gyrator`, `bin/pumgy eq tia` | print the paper's equations for the gyrator and the TIA model as a table |
 
