@@ -181,9 +181,71 @@ Mismatch
 
 The mismatch bench (``tclsh bin/pumgy notch mismatch``, lib/pumgy/mismatch.tcl) holds two copies of the notch, I and Q, each with its own regulator (third review R3.2), under one sample of the kit's mismatch. signoff runs it once per sample, 40 fixed seeds at each of the seven corners, and the rows iq_spread, dm_to_cm and passive_mismatch share those 280 runs (design review DR10). Outside signoff ``-seed N`` sets the sample.
 
-Each port is driven by 1 V differentially at 0 V common mode, so the sources' currents give both the port's impedance, Z = 2 / (ip - in), and the common-mode current. At full Gm and the middle Cgyr word (w5_5_8) the bench finds each copy's notch in the same bracket as the port benches and reports the I/Q difference, 100 (fI - fQ) / mean, and the I copy's conversion |ip + in| / |ip - in| there, in percent. The Q copy's conversion is printed as well (stretch row dm_to_cm_q), so that each sample gives the row one copy. The same run then steps to the lowest word with the smallest Cgyr word (w1_1_0) and reports the lesser Re Z of the two copies (project row passive_mismatch, at least 1 ohm in every sample). Both copies start from the node voltages of one notch without mismatch, found from the predicted rail. Started from the rail alone, one copy's regulator fell into its second operating point with the rail near vdd (one sample of 40 at ss_85), and in four more samples the search overflowed in the kit's resistor model and needed true gmin stepping. A sample takes about 6 s of one core.
+Each port is driven by 1 V differentially at 0 V common mode, so the sources' currents give both the port's impedance, Z = 2 / (ip - in), and the common-mode current. At full Gm and the middle Cgyr word (w5_5_8) the bench finds each copy's notch in the same bracket as the port benches and reports the I/Q difference, 100 (fI - fQ) / mean, and the I copy's conversion |ip + in| / |ip - in| there, in percent. The Q copy's conversion is printed as well (stretch row dm_to_cm_q), so that each sample gives the row one copy. The same run then steps to the lowest word with the smallest Cgyr word (w1_1_0) and reports the lesser Re Z of the two copies (project row passive_mismatch, at least 1 ohm in every sample). Both copies start from the node voltages of one notch without mismatch, found from the predicted rail. Started from the rail alone, one copy's regulator fell into its second operating point with the rail near vdd (one sample of 40 at ss_85), and in four more samples the search overflowed in the kit's resistor model and needed true gmin stepping. A sample takes 5 to 9 s of one core on an idle machine (5.1 s at tt_27, 9.2 s at ss_m40).
 
-Over 40 samples per corner (runs of ``bin/pumgy notch mismatch -seed 1..40`` before that change, 272 of 280 complete) the I/Q difference had a standard deviation of 8.7 to 11.8 %, against the row's 3 % at three sigma. The same two notch cores on one ideal rail without regulators gave 0.36 % over 10 samples at tt_27. The regulators' gm reference therefore sets the spread. Its replica is driven by a 25 mV step from single mirror devices, and the step, the replica's trip point, the injection mirrors and the integrator's pair each hold the unit gm to a few percent at one sigma. The conversion's mean plus three sigma was 0.60 to 1.14 %, over the 1 % row at tt_m40, ss_m40 and ff_m40, and the least Re Z at the lowest word 13.7 ohm (ss_m40). The figures of the sign-off run stand in signoff/pending.
+In the sign-off run of ``make check`` on a clean clone of d92fb50 (40 samples per corner, on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iq_spread, 3-sigma points (%)
+     - one copy's notch, sigma / mean (%)
+     - dm_to_cm, mean + 3 sigma (%)
+     - dm_to_cm of Q (%)
+     - passive_mismatch, least (ohm)
+   * - tt_27
+     - -25.2, +27.7
+     - 5.7
+     - 0.87
+     - 0.75
+     - 26.6
+   * - tt_m40
+     - -29.9, +33.1
+     - 6.8
+     - 1.07
+     - 0.92
+     - 16.2
+   * - tt_85
+     - -22.5, +24.7
+     - 5.0
+     - 0.74
+     - 0.63
+     - 46.7
+   * - ss_m40
+     - -25.3, +29.8
+     - 6.1
+     - 1.14
+     - 1.01
+     - 14.4
+   * - ss_85
+     - -23.3, +25.7
+     - 5.2
+     - 0.78
+     - 0.69
+     - 35.2
+   * - ff_m40
+     - -28.2, +31.0
+     - 6.3
+     - 1.02
+     - 0.87
+     - 16.9
+   * - ff_85
+     - -22.1, +24.1
+     - 4.9
+     - 0.74
+     - 0.63
+     - 85.7
+   * - limit
+     - -3, +3
+     -
+     - at most 1
+     - (stretch)
+     - at least 1
+
+iq_spread misses by about ten times at every corner. The same two notch cores on one ideal rail without regulators gave an I/Q sigma of 0.36 % over 10 samples at tt_27, so the regulators' gm reference sets the spread. A device budget of that reference (planted offsets of 1 mV at each device's gate, or 1 % on each resistor, times the kit's sigma for its area, at tt_27 and ss_m40) gives 7.5 % per copy at tt_27, and 60 samples of the regulator's own bench gave 8.0 %. No group dominates: the step mirrors xia and xib, the injection mirrors, the replica pair, the integrator's loads and pair and the sense loads each give 2.3 to 3.3 %. The replica's 25 mV step leaves an offset budget of about 0.1 mV at its input for 0.4 % of gm, and resizing (a 50 mV step, four replica and sense copies a side, larger integrator, trip diode and step devices) is estimated to reach about 1.4 % per copy. A regulator shared by the I and Q cores, which the plan's one regulator per copy rules out (third review R3.2), or a trim would be needed to meet the row. These budget figures come from runs in /tmp, not from a test. The same analysis found that ngspice does not apply ``m`` to the kit's mismatch, which divides by the square root of ``mult``. The netlist writer now writes ``mult`` beside ``m``, as the kit's xschem symbols do, and the injection mirrors' share fell from 2.2 % to about 0.4 %.
+
+dm_to_cm misses at the three -40 C corners, by up to 14 %. tests/conversion.test holds one sample's conversion (seed 1, tt_27, 0.276 %) against a hand figure from the sample's own inverters. The plan's figure from Gm2's imbalance alone reads 0.094 %, a third of the bench's, and stays in as a listed miss. A common-mode current at P reaches the port with a share of 0.66, not the plan's 40 %, and Gm1's imbalance and its loads' at G, which see the larger swing, each add about twice Gm2's share. The hand figure with every inverter's gm and gds imbalance through the two-node common-mode loop reads 0.245 % (0.89 times), and the test holds it to 0.6 to 1.5 times. It leaves out the rail (about 7 %), the devices' capacitance (about 2 %) and the bank, which converts 0.04 % at w5_5_8 even without mismatch and nothing with ideal capacitors in its place.
 
 tests/mismatch.test checks the figures' arithmetic and picks, and one sample at tt_27 (seed 3) against the same netlist and seed with one copy at a time driven by a current, as the rgyr bench drives it. Both copies' notches agree within 1e-4 and the I/Q difference within 0.01 %, which also shows that the seed gives each copy the same mismatch in both decks.
 
