@@ -249,7 +249,7 @@ dm_to_cm misses at the three -40 C corners, by up to 14 %. tests/conversion.test
 
 tests/mismatch.test checks the figures' arithmetic and picks, and one sample at tt_27 (seed 3) against the same netlist and seed with one copy at a time driven by a current, as the rgyr bench drives it. Both copies' notches agree within 1e-4 and the I/Q difference within 0.01 %, which also shows that the seed gives each copy the same mismatch in both decks.
 
-``make montecarlo`` runs the bench at 300 seeds at every corner outside CI (``make -j8 montecarlo``; SAMPLES and CORNERS narrow it) into build/montecarlo, and ``bin/pumgy montecarlo`` then draws a histogram of each figure and corner and writes the table doc/montecarlo.rst. The long run has not been made yet.
+``make montecarlo`` runs the bench at 300 seeds at every corner outside CI (``make -j8 montecarlo``; SAMPLES and CORNERS narrow it) into build/montecarlo, and ``bin/pumgy montecarlo`` then draws a histogram of each figure and corner and writes the table doc/montecarlo.rst. Its run on the netlists of 45f5295 (``make -j6 montecarlo``, 2100 samples on six cores in about 28 minutes, no run failed) gives the I/Q difference a sigma of 8.1 to 11.6 % and the conversion's mean plus three sigma 0.76 to 1.18 %, over 1 % at the three -40 C corners, with the least Re Z at the lowest word 11.7 ohm (ss_m40).
 
 Settling
 --------
