@@ -91,6 +91,13 @@ test regulator-2.2 {a waveform row with a column missing is refused} -body {
     pumgy::regulator::Waveform $path 2
 } -returnCodes error -match glob -result {*short_wave: row " 1e-9" has 1 columns, not 2}
 
+test regulator-2.4 {a waveform row with nan or inf in it is refused} -body {
+    list [catch {pumgy::regulator::Waveform [makeFile "time v\n0 1\n1 nan\n2 1\n3 1\n4 1\n" nan.txt] 2} one] \
+        [string match "*nan is not a number" $one] \
+        [catch {pumgy::regulator::Waveform [makeFile "time v\n0 1\n1 1\n2 inf\n3 1\n4 1\n" inf.txt] 2} two] \
+        [string match "*inf is not a number" $two]
+} -result {1 1 1 1}
+
 test regulator-2.3 {a missing waveform file fails} -body {
     pumgy::regulator::Waveform [file join [temporaryDirectory] no_such_wave] 2
 } -returnCodes error -match glob -result {*no_such_wave: no such file}

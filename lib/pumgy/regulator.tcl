@@ -109,7 +109,8 @@ proc ::pumgy::regulator::Waveform {path columns} {
             return -code error "regulator: [::pumgy::display $path]: row \"$line\" has [llength $row] columns, not $columns"
         }
         foreach value $row {
-            if {![string is double -strict $value]} {
+            # string is double takes nan and inf, which ngspice can write
+            if {![regexp $::pumgy::spice::number $value]} {
                 return -code error "regulator: [::pumgy::display $path]: $value is not a number"
             }
         }
