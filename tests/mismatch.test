@@ -65,6 +65,10 @@ test mismatch-2.5 {a garbled or non-positive notch fails} -body {
         [catch {pumgy::mismatch::figures [::mismatch_test::results 0 40 0.002 100e6 45 0.003] {5 5 8} {1 1 0}} two] $two
 } -result {1 {mismatch: copy i at w5_5_8: "1OOe6" is not a number} 1 {mismatch: notch frequencies 0 and 100e6 Hz are not both positive}}
 
+test mismatch-2.6 {nan in a result fails} -body {
+    pumgy::mismatch::figures [::mismatch_test::results 100e6 nan 0.002 100e6 45 0.003] {5 5 8} {1 1 0}
+} -returnCodes error -result {mismatch: copy i at w1_1_0: "nan" is not a number}
+
 # One sample at tt_27, and the same netlist and seed with the port of one
 # copy at a time driven by a current, as the rgyr bench drives it, so that
 # the voltage drive, the admittance's notch and the I/Q arithmetic are

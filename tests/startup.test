@@ -100,7 +100,7 @@ test startup-3.3 {nan and inf, which ngspice can write, fail} -body {
     lmap word {nan inf -inf} {
         set path [makeFile " time v(xdut.vddg) idd vp vg\n 0 0 1e-6 0 0\n 1e-9 0.5 2e-3 1e-4 $word\n 2e-9 0.9 2e-3 0 0\n 3e-9 0.94 2e-3 0 0" wave]
         catch {pumgy::startup::Signals $path} message
-        string match "startup: *wave: $word is not a number" $message
+        string match "regulator: *wave: $word is not a number" $message
     }
 } -result {1 1 1}
 

@@ -94,7 +94,7 @@ proc ::pumgy::mismatch::figures {results middle lowest} {
                 return -code error "mismatch: no result for copy $copy at [::pumgy::words::name $word]"
             }
             foreach value [dict get $results $copy $word] {
-                if {![string is double -strict $value]} {
+                if {![regexp $::pumgy::spice::number $value]} {
                     return -code error "mismatch: copy $copy at [::pumgy::words::name $word]: \"$value\" is not a number"
                 }
             }

@@ -54,7 +54,7 @@ proc ::pumgy::montecarlo::statistics {values} {
     }
     set sum 0.0
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![regexp $::pumgy::spice::number $value]} {
             return -code error "montecarlo: \"$value\" is not a number"
         }
         set sum [expr {$sum + $value}]

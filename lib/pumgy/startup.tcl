@@ -37,15 +37,9 @@ proc ::pumgy::startup::Pins {notch low high} {
 }
 
 # The columns of one event's wrdata file (time, vddg, idd, vp, vg) as a
-# dict of {t v ...} lists. The values are checked again here, because the
-# rows' reader takes nan and inf for numbers.
+# dict of {t v ...} lists
 proc ::pumgy::startup::Signals {path} {
     set rows [::pumgy::regulator::Waveform $path 5]
-    foreach value $rows {
-        if {![regexp $::pumgy::spice::number $value]} {
-            return -code error "startup: [::pumgy::display $path]: $value is not a number"
-        }
-    }
     set signals [dict create vddg {} idd {} vp {} vg {}]
     foreach {time vddg idd vp vg} $rows {
         foreach name {vddg idd vp vg} {
