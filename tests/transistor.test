@@ -157,16 +157,10 @@ proc word_block {name n1 n2 code low high} {
     join $lines \n
 }
 
-# The bench's verdict on one word's bracket: Im Z must be negative at the
-# lower edge and the crossing at least a step inside either edge
+# The bench's verdict on one word's bracket is the notch benches' own, at
+# this deck's 100 points a decade
 proc judge {name first coarse low high} {
-    if {$first >= 0} {
-        error "$name: Im Z is $first at the bracket's lower edge ([format %.4g $low] Hz), so the notch may lie below it"
-    }
-    set step $::transistor::step
-    if {$coarse < $low * $step || $coarse > $high / $step} {
-        error "$name: the crossing at [format %.4g $coarse] Hz is on the bracket's edge ([format %.4g $low] to [format %.4g $high] Hz)"
-    }
+    pumgy::notch::judge $name $first $coarse $low $high 100
     return ok
 }
 
@@ -274,11 +268,11 @@ proc misses {source index tolerance} {
 
 test transistor-1.1 {a crossing in the bracket's first step fails} -body {
     judge case -1.0 1.01e6 1e6 9e6
-} -returnCodes error -result {case: the crossing at 1.01e+06 Hz is on the bracket's edge (1e+06 to 9e+06 Hz)}
+} -returnCodes error -result {notch: case: the crossing at 1.01e+06 Hz is on the bracket's edge (1e+06 to 9e+06 Hz)}
 
 test transistor-1.2 {a crossing in its last step fails} -body {
     judge case -1.0 8.9e6 1e6 9e6
-} -returnCodes error -result {case: the crossing at 8.9e+06 Hz is on the bracket's edge (1e+06 to 9e+06 Hz)}
+} -returnCodes error -result {notch: case: the crossing at 8.9e+06 Hz is on the bracket's edge (1e+06 to 9e+06 Hz)}
 
 test transistor-1.3 {a crossing two steps inside either edge passes} -body {
     list [judge case -1.0 [expr {1e6 * 1.047}] 1e6 9e6] [judge case -1.0 [expr {9e6 / 1.047}] 1e6 9e6]
@@ -286,7 +280,7 @@ test transistor-1.3 {a crossing two steps inside either edge passes} -body {
 
 test transistor-1.4 {Im Z not negative at the lower edge fails} -body {
     judge case 0.5 3e6 1e6 9e6
-} -returnCodes error -result {case: Im Z is 0.5 at the bracket's lower edge (1e+06 Hz), so the notch may lie below it}
+} -returnCodes error -result {notch: case: Im Z is 0.5 at the bracket's lower edge (1e+06 Hz), so the notch may lie below it}
 
 # DR6: over 1 MHz to 1 GHz the least |Z| of this word does not lie at its
 # series resonance, and the bench reports the resonance, the first rising

@@ -177,11 +177,12 @@ proc ::pumgy::notch::Block {notch word supply low high} {
         "meas ac f_$name when zi=0 rise=1" "meas ac r_$name find zr at=f_$name" "destroy all"] \n
 }
 
-# The verdict on one word's bracket: Im Z must be negative at the lower edge
-# and the crossing at least a step inside either edge
-proc ::pumgy::notch::judge {name first crossing low high} {
+# The verdict on one word's bracket swept at per_decade points a decade
+# (the benches' by default): Im Z must be negative at the lower edge and the
+# crossing at least a step inside either edge
+proc ::pumgy::notch::judge {name first crossing low high {per_decade ""}} {
     variable points
-    set step [expr {10 ** (1.0 / $points)}]
+    set step [expr {10 ** (1.0 / ($per_decade eq "" ? $points : $per_decade))}]
     if {$first >= 0} {
         return -code error "notch: $name: Im Z is $first at the bracket's lower edge ([format %.4g $low] Hz), so the notch may lie below it"
     }
