@@ -85,13 +85,17 @@ pending:
 signoff:
 	signoff run signoff/notch.toml
 
-# Everything from source, then the tests and the whole sign-off
+# Everything from source, then the tests and the whole sign-off. The tests
+# run beside signoff, which keeps every core busy with its benches, and
+# their log is printed after it; either failing fails the target.
 check:
-	rm -rf build/cells build/gds build/design build/benches
+	rm -rf build/cells build/gds build/design build/benches build/test.log build/test.status
 	$(MAKE) all
-	$(MAKE) test
 	$(MAKE) pending
-	$(MAKE) signoff
+	@( $(MAKE) test > build/test.log 2>&1; echo $$? > build/test.status ) & \
+	$(MAKE) signoff; signed=$$?; wait; \
+	echo "Tests (make test):"; cat build/test.log; \
+	test "$$(cat build/test.status)" = 0 && test $$signed = 0
 
 clean:
 	rm -rf build

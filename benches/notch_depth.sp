@@ -8,7 +8,8 @@
 
 vdd vdd 0 {{SUPPLY}}
 vss vss 0 0
-xdut inp inn {{PINS}} vdd vss notch
+* follow low: the copy makes its own rail, vddg
+xdut inp inn {{PINS}} vss vddg vdd vss notch
 {{SOURCES}}
 
 * the mixer's output current, 1 A differential, into one TIA model per pin
@@ -17,6 +18,11 @@ xtiap inp outp tia_model
 xtian inn outn tia_model
 
 {{NODESETS}}
+
+* KLU: with the default solver the operating point started from the
+* predicted rail fell into the regulator's second state (vddg 1.19 V, 21 mA)
+* at tt 27 C once the pass device was sized for two cores
+.options klu
 
 .control
 set num_threads=1

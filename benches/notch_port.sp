@@ -7,7 +7,8 @@
 
 vdd vdd 0 {{SUPPLY}}
 vss vss 0 0
-xdut inp inn {{PINS}} vdd vss notch
+* follow low: the copy makes its own rail, vddg
+xdut inp inn {{PINS}} vss vddg vdd vss notch
 {{SOURCES}}
 
 * 1 A differential into the port, so v(inp) - v(inn) is Z; 1 Gohm gives the
@@ -17,6 +18,11 @@ rdcp inp 0 1g
 rdcn inn 0 1g
 
 {{NODESETS}}
+
+* KLU: with the default solver the operating point started from the
+* predicted rail fell into the regulator's second state (vddg 1.19 V, 21 mA)
+* at tt 27 C once the pass device was sized for two cores
+.options klu
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@
 
 vdd vdd 0 {{SUPPLY}}
 vss vss 0 0
-xdut inp inn {{PINS}} vdd vss notch
+* follow low: the copy makes its own rail, vddg
+xdut inp inn {{PINS}} vss vddg vdd vss notch
 {{SOURCES}}
 
 * the mixer's output current into one TIA model per pin, kicked by a short
@@ -19,6 +20,11 @@ xtian inn outn tia_model
 
 {{NODESETS}}
 
+* KLU: with the default solver the operating point started from the
+* predicted rail fell into the regulator's second state (vddg 1.19 V, 21 mA)
+* at tt 27 C once the pass device was sized for two cores
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +33,7 @@ set wr_vecnames
 * kick at the highest word
 {{HIGHEST}}
 tran {{KICK_STEP}} {{KICK_STOP}} 0 {{KICK_STEP}}
-let vddg_hi = v(xdut.vddg)[0]
+let vddg_hi = v(vddg)[0]
 let idd_hi = -i(vdd)[0]
 print vddg_hi idd_hi
 let port = v(inp) - v(inn)
@@ -37,7 +43,7 @@ destroy all
 * kick at the lowest word
 {{LOWEST}}
 tran {{KICK_STEP}} {{KICK_STOP}} 0 {{KICK_STEP}}
-let vddg_lo = v(xdut.vddg)[0]
+let vddg_lo = v(vddg)[0]
 let idd_lo = -i(vdd)[0]
 print vddg_lo idd_lo
 let port = v(inp) - v(inn)
@@ -48,6 +54,6 @@ destroy all
 alter @iport[pwl] = [ 0 0 1 0 ]
 {{STEP}}
 tran {{STEP_STEP}} {{STEP_STOP}} 0 {{STEP_STEP}}
-wrdata {{DIR}}/step v(xdut.vddg)
+wrdata {{DIR}}/step v(vddg)
 .endc
 .end

@@ -1,7 +1,8 @@
 * rail_regulator driving the lowest and the highest word of gm_unit loads at their trip point
 * The command in lib/pumgy/regulator.tcl fills the placeholders: the models,
 * a copy of the regulator with its loop probes, the units of the design file,
-* its word structure and the run folder for the waveforms.
+* its word structure, the follower copy of a pair (empty for one copy) and
+* the run folder for the waveforms.
 {{MODELS}}
 {{CELLS}}
 
@@ -14,7 +15,8 @@ vss vss 0 0
 vlow low 0 dc {{SUPPLY}} pwl(0 {{SUPPLY}} 1 {{SUPPLY}})
 vrest rest 0 dc 0 pwl(0 0 1u 0 1.01u {{SUPPLY}} 21u {{SUPPLY}} 21.01u 0)
 
-xreg {{ENABLES}} vddg vdd vss rail_regulator
+* the leader: follow low, its regulator makes vddg
+xreg {{ENABLES}} vss vddg vdd vss rail_regulator
 
 * The units, each with its enable inverter on vdd as in the notch. The
 * first unit's ports are held at the trip point of the second, with a
@@ -26,6 +28,8 @@ vmn mn mc dc 0 ac 0
 vop op mc 0
 von on mc 0
 
+{{FOLLOWER}}
+
 * AC current into the rail, for its pole with the pass device's gate held
 irail 0 vddg dc 0 ac 0
 
@@ -33,6 +37,10 @@ irail 0 vddg dc 0 ac 0
 * with the rail near vdd at ff -40 C), so it starts from the design file's
 * predicted rail and the set point that the divider asks for there.
 .nodeset v(vddg)={{RAIL}} v(xreg.vset)={{SETPOINT}}
+
+* KLU: with the default solver the turn-on's operating point from all-off
+* overflowed in a poly resistor's model during gmin stepping at ff -40 C
+.options klu
 
 .control
 set num_threads=1
@@ -55,6 +63,7 @@ foreach word 1 2
   let {$name}_idd = -i(vdd)
   let {$name}_vset = v(xreg.vset)
   print {$name}_vddg {$name}_vsg {$name}_drop {$name}_idd {$name}_vset
+  {{FOLLOWER_PRINT}}
 
   alter @vmp[acmag] = 0.5
   alter @vmn[acmag] = -0.5

@@ -36,12 +36,14 @@ notch {
 }
 
 # gm of one unit that the regulator holds (mS) and the rail vddg (V) predicted at each corner;
-# the regulator's pass device, its other devices (w of one finger, resistors and MiM units in um)
+# the regulator's pass device for the two cores of an I/Q pair, the met5 strap between the
+# vddg pins of the pair, the regulator's other devices (w of one finger, resistors and MiM units in um)
 # and the multiplicities of its mirror devices
 regulation {
     gm_ms {tt_27 2.244 tt_m40 2.245 tt_85 2.245 ss_m40 1.952 ss_85 1.952 ff_m40 2.64 ff_85 2.64}
     vddg_v {tt_27 0.9404 tt_m40 1.0937 tt_85 0.8192 ss_m40 1.1924 ss_85 0.9102 ff_m40 0.9988 ff_85 0.7354}
-    pass {w 10 l 0.35 nf 601}
+    pass {w 10 l 0.5 nf 1826}
+    strap {w 50 l 50}
     devices {
         mirror         {n {w 1 l 2 nf 2} p {w 1 l 2 nf 2}}
         logic          {n {w 1 l 0.35 nf 1} p {w 2 l 0.35 nf 1}}

@@ -116,7 +116,7 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - high
      - Unit gm moves by 0.6 to 0.9 % per mV of rail. The per-copy budget of the I/Q row is 0.71 % and the units take 0.54 %, so the rail buffer alone would need an offset under 0.5 mV at one sigma, and 1 mV gives a 3-sigma spread of 4.4 % against 3 %.
      - The replica runs on vddg, so the slow outer loop integrates the buffer's offset away, and each copy of the notch has its whole regulator inside the mismatch bench.
-     - The regulator's bench plants 2 mV in series with the buffer's feedback input at the highest word. vset moves by 2.0 mV and the held gm by under 0.003 % at every corner (row regulator_offset_gm, at most 0.1 %). The mismatch bench holds two copies, each with its own regulator, and finds the regulators' own mismatch far larger than the rail buffer's offset: the I/Q difference has a sigma of 8.7 to 11.8 % over 40 samples per corner, against 0.36 % for the two cores on one ideal rail. The gm reference must be resized (The notch and its benches, Mismatch).
+     - The regulator's bench plants 2 mV in series with the buffer's feedback input at the highest word. vset moves by 2.0 mV and the held gm by under 0.003 % at every corner (row regulator_offset_gm, at most 0.1 %), for one copy and for an I/Q pair (regulator_pair_offset_gm). The mismatch bench first held two copies, each with its own regulator, and found the regulators' own mismatch far larger than the rail buffer's offset: the I/Q difference had a sigma of 8.7 to 11.8 % over 40 samples per corner. The fourth review's R4.1 replaced the regulator per copy with one regulator for the pair (below).
    * - R3.3
      - high
      - A 2.7 % gm mismatch of a half-size load moves one unit's go by about 31 % at ss -40 C. A design that cancels 70 % of go reads about 24 ohm at the 1 plus 1 word and a small Cgyr word, yet Re Z is negative in about 12 % of dies, and no bench runs the passive row with mismatch.
@@ -134,6 +134,31 @@ A third review held the first gm_unit at its ss -40 C gm at every corner and the
      - The word list is written once, in lib/pumgy/words.tcl. The sizer's evaluation and the notch's benches take their words from it, and tests/words.test fails a word with Gm1 or Gm2 empty and results with one word missing. Still to come: the decoder built on the same list, and the control tests and co-simulation in step 7 (pumgy:control).
 
 The review makes two smaller points. In a stand-in bias loop without its start-up device, leakage restarted the loop within 20 us at 27 C and 85 C, so the startup_removed fault may be caught only at the -40 C corners. On this design's schematic the start-up bench catches it at every corner, with the ratio at 0.16 at ff 85 C the highest. The plan's rail-load figures are corrected to the study's 3.5 mS at a 1 plus 1 word and 14 mS at 2 plus 6 (ss -40 C, first gm_unit). The rail-load bench above gives 1.76 mS per enabled unit on the schematic at ss -40 C and 1.2 V, which agrees.
+
+Fourth review: the I/Q pair, layout parasitics, the common-mode loop, the blocker module and the control
+--------------------------------------------------------------------------------------------------------
+
+A fourth review took the sign-off run of the step 3 benches, three studies and an independent deck on the top cell, and then read the changed plan. Its rows R4.1 and R4.5, the I/Q pair on one regulator, are built and kept here. R4.2 to R4.4 and R4.6 to R4.10 come with the next steps (the regulator's accuracy and single operating point, the sizer's wiring model and load ratios, the blocker module and the control), and the open list holds what they cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4.1
+     - high
+     - Each copy's regulator holds its unit gm only to about 7 % at one sigma, so two copies at w5_5_8 differ by 25 to 33 % at 3 sigma on the schematic, against the 3 % of iq_spread. Two cores on one regulator gave 0.51 to 0.97 % over 40 samples at three corners.
+     - An I/Q pair shares one regulator through the pins follow and vddg. The leader (follow low) makes the rail, the follower (follow high) shuts its regulator down, turns its pass device off and releases its rail pull-down. The leader's pass device is sized by the sizer for two cores. The regulator's own spread, which now moves both copies together, is the next step's row regulator_gm_spread.
+     - cells/notch.spice has the pins follow and vddg (``bin/pumgy netlist``), and tests/netlist.test (netlist-5.7) runs the regulator alone in three states at tt_27: follow high leaves the pass device off and the rail neither driven nor pulled down with every unit on, and follow low leads and pulls the rail down all-off. The mismatch bench runs the I copy as leader and the Q copy as follower with the strap, each under its own mismatch, in one ngspice start per sample. In the sign-off run of this change (40 samples per corner, schematic) iq_spread is met at every corner, with 3-sigma points from -0.59 and +0.69 % (ff_85) to -1.05 and +1.18 % (ss_m40) (The notch and its benches, Mismatch). One copy's notch spreads by 6.6 to 9.6 % at one sigma (stretch row mismatch_notch_spread), which the next step must bring to the 5 % at 3 sigma of regulator_gm_spread.
+   * - R4.5
+     - high
+     - If the I copy is reset to all-off while the Q copy holds a word, the leader's regulator shuts down and Q's units sit on a dead rail. The follower's decoupling stays on the shared rail, so the rail pole at the lightest load halves and the heaviest load doubles. A 0.3 mV rail difference at 5.3 mA leaves the strap 57 mohm, which a "c" extraction cannot see.
+     - Both copies take the same word from one control latch. The regulator's rows run on one copy and on the pair at the lowest and the highest word. The strap is a few squares of top metal whose resistance is computed and put into the mismatch bench.
+     - The word rule stands in the port table and the introduction of The notch and its benches. The regulator's bench runs one copy (reg) and the pair (reg_pair, a second regulator with follow high and its ten units at the far end of the strap), and every gating row of the single copy is repeated for the pair (regulator_pair_*), met at every corner on the schematic. The pair's rail pole at the lowest word is 23 to 245 MHz against one copy's 28 to 277 MHz, and its phase margin 83 to 95 degrees at the two words. The notch's start-up bench runs the pair as well, with the follower's core turning on with the leader (rows startup, startup_current and regulator_notch_pair_turnon_*). The strap is one square of met5, 50 by 50 um in the kit's sky130_fd_pr__res_generic_m5. The mismatch bench puts it between the two vddg pins and reads 16.7 to 38.6 mohm over the corners from a twin of it (row regulator_strap, at most 50 mohm), and tests/mismatch.test holds it to the kit's sheet resistance by hand at tt_27 and ss_85 within 1 %. The pair's bench reads the strap's drop under the follower's units at full Gm as 0.042 to 0.093 mV (row regulator_pair_strap_hi, at most 0.3 mV), which tests/regulator.test holds to the follower's current times 27.5 mohm within 3 % at tt_27. The word rule itself is enforced by the control step, which is not built yet (pumgy:control).
 
 Open points
 -----------

@@ -26,7 +26,9 @@ These are from ``bin/pumgy size`` on the committed tables (the run that wrote de
    * - gm target
      - 1.952 mS per unit at ss_m40 and ss_85, 2.244 mS at tt, 2.640 mS at ff
    * - pass device
-     - 601 fingers of 10 um, L 0.35 um
+     - 1826 fingers of 10 um, L 0.5 um, for the two cores of an I/Q pair
+   * - strap between the pair's vddg pins
+     - one square of met5, 50 by 50 um
 
 Predicted figures of the chosen design, worst over the seven corners (word n1+n2/bank code):
 
@@ -154,6 +156,17 @@ The gm target
 -------------
 
 The regulator holds one unit's gm at a fixed multiple of 1/R of a poly reference. At ss -40 C the supply cannot reach that gm, so the loop saturates and the pass device, header and footer drop at most 10 mV together (the plan's "Rail regulator"). The target u is therefore the unit's gm at ss_m40 on a 1.19 V inverter rail, taken from the trip-point inverter table (0.1627 mS for the table's inverter at L 0.5 um, 1.952 mS for the chosen unit of twelve of them). At the other corners the target moves with the reference resistor, as R(ss_m40) over R(corner), read from the resistor tables: 1.149 at tt, 1.352 at ff and 1.000 at ss_85. The reference is res_xhigh_po in series with the share of res_high_po that cancels the slope from -40 C to 85 C at tt. In ngspice that share is 2.8 %, because the kit's res_xhigh_po body is a voltage-dependent behavioural resistor there and ngspice drops the model's temperature coefficients, so res_xhigh_po moves by only -0.03 % over temperature (Device, inverter and kit tables, Poly resistor tables). The pair therefore cancels the simulator's coefficients, not those of silicon.
+
+The pass device and the strap
+-----------------------------
+
+An I and a Q notch share the leader's regulator (The notch and its benches), so the sizer sizes the pass device for two cores at full Gm: twice the supply current that it predicts at ss_m40, where the pass device, header and footer may drop 10 mV together and the switches take 5 mV of it. The width follows from the switch table's RpW at a source-gate voltage of 1.15 V with the wiring allowance of 1.9. The supply current it doubles includes the regulator's own current, which only the leader draws, so the device comes out a little wide.
+
+The pass device's length is a trade between that width and its leakage. With the gate at vdd the pass device still leaks into vddg, most at ff_85, and at the lightest word (one unit in each of Gm1 and Gm2) the rail can then sit on the leakage. At L 0.35 um the pass device of two cores (1202 fingers) leaks about 0.75 mA at ff_85, about as much as the 1 plus 1 word draws. After turn-on at that word the rail then stayed at 0.704 V for 16 us while the integrator brought vset up from 0 V, and it still moved by 3.3 mV peak to peak 20 us after the event, against the 1 mV row (the notch's start-up bench, at ff_85). All-off, the two copies' pass devices held the shared rail at 0.41 V against the leader's pull-down. The sizer therefore takes the shortest of 0.35, 0.5 and 0.7 um whose leakage at every corner, from the device table's current at a source-gate voltage of 0 and the drop from vdd to the predicted rail, stays under a quarter of two units' current. That gives L 0.5 um and 1826 fingers, whose leakage at ff_85 is about 0.11 mA, a sixth of the 1 plus 1 word's units. After turn-on the rail then settles within a few microseconds at every corner, and the regulator's and the start-up bench's rows hold for one copy and for the pair.
+
+The sizer's area estimate keeps its allowance of 10,000 um2 for the regulator's devices, which does not cover this pass device. At the unit's finger pitch its 1826 fingers span about 14,400 um2 of gate and diffusion, and about 43,000 um2 with a 10 um bus band on each side as the unit's rows have. The 601 fingers of one core at L 0.35 um spanned about 3,800 and 11,500 um2, so the allowance was short before as well. Every copy carries the leader's pass device, since the two copies of a pair are one cell. When the pass device of 1202 fingers at L 0.35 um alone was added to the estimate, the search chose another design (6 plus 9 units of size 7) and every figure of this one would change. The allowance is therefore left as it is until the regulator is drawn and resized, and the gap stands here and in the reason of the open area row.
+
+The strap between the two copies' vddg pins is one square of met5, 50 by 50 um (the sizer's ``strap``), written into the design file. The kit's sky130_fd_pr__res_generic_m5 gives it 27.5 mohm at tt and 38.6 mohm at ss_85, under the 50 mohm that keeps the two cores' rails within 0.3 mV. The mismatch bench puts it between the two pins, and the regulator's pair bench reports its drop.
 
 The unit model
 --------------

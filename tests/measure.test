@@ -210,6 +210,14 @@ test measure-3.8 {a zero frequency fails} -body {
     pumgy::measure::crossover {0 5} {{2 0} {0.5 0}}
 } -returnCodes error -result {measure: crossover: frequencies must be positive, the first is 0.0}
 
+test measure-3.9 {more frequencies than gains fail} -body {
+    pumgy::measure::crossover {1 5 10} {{2 0} {0.5 0}}
+} -returnCodes error -result {measure: crossover: 3 frequencies against 2 gains}
+
+test measure-3.10 {more gains than frequencies fail} -body {
+    pumgy::measure::crossover {1 5} {{2 0} {1 0} {0.5 0}}
+} -returnCodes error -result {measure: crossover: 2 frequencies against 3 gains}
+
 # pole
 test measure-4.1 {1 kOhm across 1 nF falls 3 dB at 1/(2 pi R C) within 1 %} -body {
     set corner [expr {1 / (2 * $measure::pi * 1e3 * 1e-9)}]
@@ -290,6 +298,10 @@ test measure-6.3 {a window over an odd list fails} -body {
 test measure-6.4 {a window over a garbled value fails} -body {
     pumgy::measure::window {0 1 1 x 2 1 3 1 4 1} 0 4
 } -returnCodes error -match glob -result {measure: window: value*}
+
+test measure-6.5 {a window over a repeated time fails} -body {
+    pumgy::measure::window {0 1 1 1 2 1 2 1 3 1 4 1} 0 4
+} -returnCodes error -result {measure: window: times do not rise strictly, 2.0 follows 2.0}
 
 # step between neighbouring notches
 test measure-7.1 {unequal steps give the largest, ascending} -body {

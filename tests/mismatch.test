@@ -77,8 +77,12 @@ proc ::mismatch_test::sample {seed} {
     variable design
     variable corners
     variable cells
-    set models [pumgy::spice::models [pumgy::corners::find $corners tt_27] $seed]
-    pumgy::mismatch::run $design $models $cells 1.2 tt_27 [makeDirectory sample_$seed]
+    variable samples
+    if {![info exists samples($seed)]} {
+        set models [pumgy::spice::models [pumgy::corners::find $corners tt_27] $seed]
+        set samples($seed) [pumgy::mismatch::run $design $models $cells 1.2 tt_27 [makeDirectory sample_$seed]]
+    }
+    set samples($seed)
 }
 
 proc ::mismatch_test::alone {seed copy} {
@@ -99,15 +103,31 @@ proc ::mismatch_test::alone {seed copy} {
     set text [regsub -line "^vn$other .*$" $text "vn$other n$other 0 0"]
     set rail [dict get $design regulation vddg_v tt_27]
     set setpoint [expr {$rail * [pumgy::regulator::Divider $design]}]
-    set nodesets [join [lmap c {i q} {format ".nodeset v(x%s.vddg)=%.4f v(x%s.xreg.vset)=%.4f" $c $rail $c $setpoint}] \n]
+    set nodesets [format ".nodeset v(vddgi)=%.4f v(vddgq)=%.4f v(xi.xreg.vset)=%.4f" $rail $rail $setpoint]
     set block [join [list [pumgy::notch::Alters $notch $word 1.2] \
         [format "ac dec %d %.6g %.6g" $::pumgy::notch::points [expr {$f3 / 3}] [expr {$f3 * 3}]] \
         "let zi = imag(v(p$copy) - v(n$copy))" "meas ac f_alone when zi=0 rise=1"] \n]
     set text [pumgy::spice::fill $text [dict create MODELS $models CELLS $cells SUPPLY 1.2 \
-        PINS [join [pumgy::words::pins $notch]] SOURCES [pumgy::notch::Sources $notch] NODESETS $nodesets BLOCKS $block]]
+        PINS [join [pumgy::words::pins $notch]] SOURCES [pumgy::notch::Sources $notch] \
+        STRAP [pumgy::regulator::strap $design vddgi vddgq] TWIN "* no twin" NODESETS $nodesets BLOCKS $block]]
     set deck [pumgy::write_file [file join $dir alone.sp] $text]
     dict get [pumgy::spice::run $deck $dir f_alone] f_alone
 }
+
+test mismatch-1.3 {the sample starts from the predicted rail on both pins, the leader's set point and the follower shut down} -body {
+    set nodesets [split [pumgy::mismatch::Nodesets $::mismatch_test::design tt_27 1.2] \n]
+    set rail [format %.4f [dict get $::mismatch_test::design regulation vddg_v tt_27]]
+    list [expr {".nodeset v(vddgi)=$rail" in $nodesets}] [expr {".nodeset v(vddgq)=$rail" in $nodesets}] \
+        [llength [lsearch -all $nodesets {*xi.xreg.vset*}]] [llength [lsearch -all $nodesets {*xq.xreg.vset)=0.0000}]] \
+        [llength [lsearch -all $nodesets {*xq.xreg.pg)=1.2000}]] [llength [lsearch -all $nodesets {*x[iq].xcore.[pg][pn])=*}]]
+} -result {1 1 1 1 1 8}
+
+test mismatch-1.4 {the bench's deck joins the leader and the follower by the strap} -body {
+    set text [pumgy::read_file [file join $::root benches notch_mismatch.sp]]
+    list [regexp -line {^xi pi ni \{\{PINS\}\} vss vddgi vdd vss notch$} $text] \
+        [regexp -line {^xq pq nq \{\{PINS\}\} vdd vddgq vdd vss notch$} $text] \
+        [pumgy::regulator::strap $::mismatch_test::design vddgi vddgq]
+} -result {1 1 {rstrap vddgi vddgq sky130_fd_pr__res_generic_m5 w=50 l=50}}
 
 test mismatch-3.1 {one sample's notches and I/Q difference against each copy driven alone, tt_27} -body {
     set seed 3
@@ -120,5 +140,53 @@ test mismatch-3.1 {one sample's notches and I/Q difference against each copy dri
     list [expr {abs($fi / $ai - 1) < 1e-4}] [expr {abs($fq / $aq - 1) < 1e-4}] \
         [expr {abs([dict get $figures iq_spread_pct] - $spread) < 0.01}] [expr {abs($fi / $fq - 1) > 1e-3}]
 } -result {1 1 1 1}
+
+# The sample's start: the nominal pair's operating point, one .nodeset line
+# per net of the pair, written in the same ngspice start
+test mismatch-3.2 {the nominal operating point gives every net of the pair a number, the rail near its prediction} -body {
+    ::mismatch_test::sample 3
+    set lines [lrange [split [string trim [pumgy::read_file [file join [temporaryDirectory] sample_3 sample nodesets.inc]]] \n] 1 end]
+    set nets [concat vddgi vddgq [pumgy::spice::inner_nets $::mismatch_test::cells {{xi notch} {xq notch}}]]
+    set values [dict create]
+    foreach line $lines {
+        if {![regexp {^\.nodeset v\(([^)]+)\)=(\S+)$} $line -> net value] || ![regexp $::pumgy::spice::number $value]} {
+            error "line \"$line\""
+        }
+        dict set values $net $value
+    }
+    set rail [dict get $::mismatch_test::design regulation vddg_v tt_27]
+    list [expr {[dict keys $values] eq $nets}] [expr {abs([dict get $values vddgi] - $rail) < 0.01}] \
+        [expr {[dict get $values xq.xreg.pg] > 1.19}]
+} -result {1 1 1}
+
+# The strap's figure against the kit's sheet resistance by hand: the met5
+# model's rsh is 27.5 mohm at the nominal resistor corner and 32 mohm at the
+# high one, with tc1 3.5e-3 /K and tc2 -7.5e-7 /K2 about 27 C (ngspice
+# takes its own tnom, and drops the model's tref); one square of 50 by 50 um
+test mismatch-4.1 {the strap's resistance in a sample at tt_27 is 27.5 mohm within 1 %} -body {
+    lassign [::mismatch_test::sample 3] figures
+    set strap [dict get $figures strap_mohm]
+    if {abs($strap / 27.5 - 1) > 0.01} {
+        error "strap $strap mohm"
+    }
+    return ok
+} -result ok
+
+test mismatch-4.2 {the strap at ss_85 is 32 mohm times its temperature factor within 1 %} -body {
+    set design $::mismatch_test::design
+    set corner [pumgy::corners::find $::mismatch_test::corners ss_85]
+    set deck [join [list "* the strap alone at ss_85" [pumgy::spice::models $corner] \
+        "vtwin twin 0 dc 0 ac 1" [regsub {^rstrap } [pumgy::regulator::strap $design twin 0] {rtwin }] \
+        .control "ac dec 2 1k 10k" {let strap_ohm = -1 / real(i(vtwin)[0])} {print strap_ohm} .endc .end] \n]
+    set folder [makeDirectory strap_ss_85]
+    set values [pumgy::spice::run [pumgy::write_file [file join $folder strap.sp] $deck] $folder strap_ohm]
+    set hot [expr {85 - 27}]
+    set expected [expr {0.032 * (1 + 3.5e-3 * $hot - 7.5e-7 * $hot ** 2)}]
+    set ratio [expr {[dict get $values strap_ohm] / $expected}]
+    if {abs($ratio - 1) > 0.01} {
+        error "strap [dict get $values strap_ohm] ohm against [format %.5f $expected] ohm by hand"
+    }
+    expr {[dict get $values strap_ohm] <= $pumgy::regulator::strap_max}
+} -result 1
 
 cleanupTests

@@ -76,14 +76,29 @@ test notch-2.3 {the rgyr bench's words: every Cgyr word at full Gm, every Gm wor
     list [llength $full] [lindex $full 0] [lindex $full end] [llength $least] [lindex $least 0] [lindex $least end]
 } -result {16 {5 5 0} {5 5 15} 24 {1 1 0} {5 4 0}}
 
+# The regulated state's guard at tt_27, where the predicted rail is 0.9404 V
+test notch-3.5 {a rail just inside 50 mV of the prediction passes, just outside on either side fails} -body {
+    lmap rail {0.8905 0.8903 0.9903 0.9905} {
+        catch {pumgy::notch::regulated [design] tt_27 $rail}
+    }
+} -result {0 1 0 1}
+
+test notch-3.6 {the second state fails with its rail} -body {
+    pumgy::notch::regulated [design] tt_27 1.18967
+} -returnCodes error -result {notch: the operating point at tt_27 (vddg 1.1897 V) is not the regulated state (vddg 0.9404 V predicted)}
+
+test notch-3.7 {a garbled rail fails} -body {
+    pumgy::notch::regulated [design] tt_27 0.94O4
+} -returnCodes error -result {notch: the operating point's rail "0.94O4" is not a number}
+
 # the operating point reader
 test notch-3.1 {node voltages are read and the sources' currents left out} -body {
-    set path [makeFile "xdut.vddg = 9.394e-01\nvdd#branch = -2.7e-03\nxdut.xreg.pb = 6.5e-01\ng1_0 = 1.2\n" nodes.txt]
+    set path [makeFile "vddg = 9.394e-01\nvdd#branch = -2.7e-03\nxdut.xreg.pb = 6.5e-01\ng1_0 = 1.2\n" nodes.txt]
     pumgy::notch::ReadNodes $path
-} -result {xdut.vddg 9.394e-01 xdut.xreg.pb 6.5e-01}
+} -result {vddg 9.394e-01 xdut.xreg.pb 6.5e-01}
 
 test notch-3.2 {a garbled line fails} -body {
-    set path [makeFile "xdut.vddg = 9.394e-01\nxdut.xreg.pb = 6,5e-01\n" nodes.txt]
+    set path [makeFile "vddg = 9.394e-01\nxdut.xreg.pb = 6,5e-01\n" nodes.txt]
     pumgy::notch::ReadNodes $path
 } -returnCodes error -match glob -result {notch: *nodes.txt: line "xdut.xreg.pb = 6,5e-01" is not name = number}
 
@@ -260,7 +275,7 @@ test notch-6.4 {words started from the full-Gm operating point agree with words 
     set op [pumgy::notch::operating_point $design [models ff_m40] [cells] 1.2 ff_m40 [file join $dir op]]
     set started [pumgy::notch::search $design [models ff_m40] [cells] 1.2 ff_m40 $words $op [file join $dir started]]
     set rail [dict get $design regulation vddg_v ff_m40]
-    set nodes [dict create xdut.vddg $rail xdut.xreg.vset [expr {$rail * [pumgy::regulator::Divider $design]}]]
+    set nodes [dict create vddg $rail xdut.xreg.vset [expr {$rail * [pumgy::regulator::Divider $design]}]]
     set alone [pumgy::notch::search $design [models ff_m40] [cells] 1.2 ff_m40 $words [dict create nodes $nodes] \
         [file join $dir alone]]
     set apart 0.0

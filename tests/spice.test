@@ -201,4 +201,40 @@ test spice-6.4 {every file a corner names is in the kit} -body {
     set missing
 } -result {}
 
+# inner nets of a netlist's subcircuits
+set ::nested {* two levels
+.subckt cell a b vdd vss
+xm1 mid a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+xr1 mid b vss sky130_fd_pr__res_xhigh_po w=0.69 l=5
+xc1 top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+.ends
+.subckt pair in out vdd vss
+xa in hop vdd vss cell
+xb hop out vdd vss cell
+.ends
+}
+
+test spice-7.1 {the inner nets of nested subcircuits, ports and ground left out, kit devices as leaves} -body {
+    pumgy::spice::inner_nets $::nested {{x1 pair} {x2 cell}}
+} -result {x1.hop x1.xa.mid x1.xa.top x1.xb.mid x1.xb.top x2.mid x2.top}
+
+test spice-7.2 {an instance of a subcircuit the netlist lacks fails} -body {
+    pumgy::spice::inner_nets $::nested {{x1 other}}
+} -returnCodes error -result {spice: the netlist has no subcircuit other}
+
+test spice-7.3 {a device line without nodes fails} -body {
+    pumgy::spice::inner_nets ".subckt bad a\nxm1 a w=1\n.ends" {{x1 bad}}
+} -returnCodes error -result {spice: device line "xm1 a w=1" of bad has no nodes}
+
+test spice-7.4 {the notch pair's nets hold each copy's core and regulator and none of the notch's ports} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set cells [join [lmap cell {gm_unit cgyr_bank notch_core rail_regulator notch} {
+        pumgy::read_file [file join $root cells $cell.spice]
+    }] \n]
+    set nets [pumgy::spice::inner_nets $cells {{xi notch} {xq notch}}]
+    list [expr {"xi.xreg.pb" in $nets}] [expr {"xq.xcore.gp" in $nets}] [expr {"xi.xcore.xu2_4.vtop" in $nets}] \
+        [llength [lsearch -all -regexp $nets {^x[iq]\.(vddg|follow|inp|vdd|vss)$}]] \
+        [expr {[llength $nets] == [llength [lsort -unique $nets]]}]
+} -result {1 1 1 0 1}
+
 cleanupTests

@@ -39,7 +39,7 @@ test words-2.3 {the pins in the notch's port order} -body {
     set design [pumgy::design::read [file join $::root design notch.tcl]]
     set notch [pumgy::design::notch $design]
     set ports [dict get [pumgy::cells::notch $notch] ports]
-    expr {[pumgy::words::pins $notch] eq [lrange $ports 2 end-2]}
+    expr {[pumgy::words::pins $notch] eq [lrange $ports 2 end-4]}
 } -result 1
 
 test words-3.1 {a word with Gm1 empty fails} -body {
@@ -67,13 +67,9 @@ test words-3.6 {a structure without units fails} -body {
     pumgy::words::legal {gm1 0 gm2 3 cgyr {bits {{units 1}}}}
 } -returnCodes error -result {words: the notch's word structure 0 + 3 units, 1 bits is not one}
 
-test words-4.1 {a name and the word it names} -body {
-    list [pumgy::words::name {5 5 15}] [pumgy::words::parse w5_5_15]
-} -result {w5_5_15 {5 5 15}}
-
-test words-4.2 {a garbled name fails} -body {
-    pumgy::words::parse w5_5
-} -returnCodes error -result {words: w5_5 names no word}
+test words-4.1 {a word's name} -body {
+    pumgy::words::name {5 5 15}
+} -result w5_5_15
 
 test words-5.1 {results of every word pass} -body {
     set results [dict create]

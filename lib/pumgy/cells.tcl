@@ -146,11 +146,23 @@ proc ::pumgy::cells::Indices {count} {
 # transconductor), side the part of it (n, p, xhigh, high or mim), nodes are
 # drain gate source body, the two ends and the substrate of a resistor, or a
 # MiM's top and bottom plates, and count a key of the section's counts that
-# sets m. The enables come first, as a tree of gates made by EnableTree.
+# sets m. The enables come first, as a tree of gates made by EnableTree,
+# whose output any is high while any unit is on.
+#
+# With follow high the regulator is shut down whatever the word, and its
+# rail pull-down is released as well, so that the copy's core runs from a
+# rail that another copy's regulator makes through the vddg pin. on is
+# any and not follow, off its complement, and drain (the pull-down's gate)
+# is high only while every unit is off and follow is low.
 namespace eval ::pumgy::cells {
     variable rail_regulator {
-        {off} {
-            {xoffn logic n {off on vss vss} {}} {xoffp logic p {off on vdd vdd} {}}
+        {leader} {
+            {xldn logic n {lead follow vss vss} {}} {xldp logic p {lead follow vdd vdd} {}}
+            {xofn1 logic n {off any ofs vss} {}} {xofn2 logic n {ofs lead vss vss} {}}
+            {xofp1 logic p {off any vdd vdd} {}} {xofp2 logic p {off lead vdd vdd} {}}
+            {xonn logic n {on off vss vss} {}} {xonp logic p {on off vdd vdd} {}}
+            {xdrp1 logic p {drs any vdd vdd} {}} {xdrp2 logic p {drain follow drs vdd} {}}
+            {xdrn1 logic n {drain any vss vss} {}} {xdrn2 logic n {drain follow vss vss} {}}
         }
         {reference current} {
             {xmn1 mirror n {nb nb vss vss} reference} {xmn2 mirror n {pb nb rs vss} multiplier}
@@ -162,7 +174,7 @@ namespace eval ::pumgy::cells {
             {xstart switch n {pb su vss vss} {}} {xsup pullup p {su off vdd vdd} {}}
             {xsun mirror n {su nb vss vss} startup} {xsud switch n {su off vss vss} {}}
             {xsdp switch p {pb on vdd vdd} {}} {xsdn switch n {nb off vss vss} {}}
-            {xrail rail_switch n {vddg off vss vss} {}}
+            {xrail rail_switch n {vddg drain vss vss} {}}
         }
         {replica rail} {
             {xhead head p {vtop off vddg vddg} {}} {xfoot foot n {vbot on vss vss} {}}
@@ -208,8 +220,8 @@ namespace eval ::pumgy::cells {
     }
 }
 
-# The OR of the enables, on and its complement off, as levels of NOR and
-# NAND gates of at most four inputs each, so no stack is deeper than four
+# The OR of the enables on the net any, as levels of NOR and NAND gates of
+# at most four inputs each, so no stack is deeper than four
 proc ::pumgy::cells::EnableTree {enables} {
     set devices {}
     set signals $enables
@@ -217,10 +229,10 @@ proc ::pumgy::cells::EnableTree {enables} {
     set level 0
     while {[llength $signals] > 1 || !$positive} {
         if {[llength $signals] == 1} {
-            set output on
-            lappend devices [list xon logic n [list on $signals vss vss] {}] \
-                [list xonp logic p [list on $signals vdd vdd] {}]
-            set signals on
+            set output any
+            lappend devices [list xany logic n [list any $signals vss vss] {}] \
+                [list xanyp logic p [list any $signals vdd vdd] {}]
+            set signals any
             set positive 1
             break
         }
@@ -228,7 +240,7 @@ proc ::pumgy::cells::EnableTree {enables} {
         set gate 0
         for {set first 0} {$first < [llength $signals]} {incr first 4} {
             set inputs [lrange $signals $first $first+3]
-            set output [expr {[llength $signals] <= 4 && !$positive ? "on" : "or${level}_$gate"}]
+            set output [expr {[llength $signals] <= 4 && !$positive ? "any" : "or${level}_$gate"}]
             # NOR: nMOS in parallel, pMOS in series; NAND the other way round
             set parallel [expr {$positive ? "n" : "p"}]
             set series [expr {$positive ? "p" : "n"}]
@@ -252,8 +264,8 @@ proc ::pumgy::cells::EnableTree {enables} {
         set positive [expr {!$positive}]
         incr level
     }
-    if {$signals ne "on"} {
-        error "cells: the enable tree ends on $signals, not on"
+    if {$signals ne "any"} {
+        error "cells: the enable tree ends on $signals, not any"
     }
     return $devices
 }
@@ -275,15 +287,17 @@ proc ::pumgy::cells::rail_regulator {notch} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "cells: rail_regulator names an instance twice"
     }
-    dict create ports [concat $enables vddg vdd vss] groups $groups
+    dict create ports [concat $enables follow vddg vdd vss] groups $groups
 }
 
-# notch: the core and its regulator, which share the enables and vddg
+# notch: the core and its regulator, which share the enables and vddg. vddg
+# is a pin, so that the two copies of an I/Q pair can share one rail: the
+# copy with follow low makes it, the one with follow high runs from it.
 proc ::pumgy::cells::notch {notch} {
     set core [notch_core $notch]
-    set ports [lsearch -all -inline -not -exact [dict get $core ports] vddg]
-    set enables [lrange [dict get [rail_regulator $notch] ports] 0 end-3]
+    set inputs [lrange [dict get $core ports] 0 end-3]
+    set enables [lrange [dict get [rail_regulator $notch] ports] 0 end-4]
     set devices [list [list xcore notch_core [dict get $core ports]] \
-        [list xreg rail_regulator [concat $enables vddg vdd vss]]]
-    dict create ports $ports devices $devices
+        [list xreg rail_regulator [concat $enables follow vddg vdd vss]]]
+    dict create ports [concat $inputs follow vddg vdd vss] devices $devices
 }

@@ -237,13 +237,14 @@ proc ::pumgy::design::CheckNotch {body} {
 }
 
 # The gm target of one unit (mS) and the rail vddg (V) that the sizer
-# predicts per corner, the regulator's pass device, the sizes of its other
-# devices and their multiplicities
+# predicts per corner, the regulator's pass device, the strap between the
+# vddg pins of an I/Q pair, the sizes of its other devices and their
+# multiplicities
 proc ::pumgy::design::CheckRegulation {body supply} {
     variable regulator_devices
     variable regulator_counts
     IsDict regulation $body
-    Keys regulation $body {gm_ms vddg_v pass devices counts}
+    Keys regulation $body {gm_ms vddg_v pass strap devices counts}
     foreach key {gm_ms vddg_v} {
         set values [dict get $body $key]
         IsDict "regulation $key" $values
@@ -261,6 +262,15 @@ proc ::pumgy::design::CheckRegulation {body supply} {
     }
     if {[lsort [dict keys [dict get $body gm_ms]]] ne [lsort [dict keys [dict get $body vddg_v]]]} {
         error "regulation gm_ms and vddg_v name different corners"
+    }
+
+    set strap [dict get $body strap]
+    IsDict "regulation strap" $strap
+    Keys "regulation strap" $strap {w l}
+    foreach key {w l} {
+        if {![IsNumber [dict get $strap $key]] || [dict get $strap $key] <= 0} {
+            error "regulation strap: $key [dict get $strap $key] is not a positive number of um"
+        }
     }
 
     set devices [dict get $body devices]
@@ -295,7 +305,8 @@ proc ::pumgy::design::CheckRegulation {body supply} {
         Count "regulation counts $name" $value
     }
     dict create gm_ms [dict get $body gm_ms] vddg_v [dict get $body vddg_v] \
-        pass [CheckSize "regulation pass" [dict get $body pass] {}] devices $checked \
+        pass [CheckSize "regulation pass" [dict get $body pass] {}] \
+        strap [dict create w [dict get $strap w] l [dict get $strap l]] devices $checked \
         counts [dict create {*}[concat {*}[lmap name $regulator_counts {list $name [dict get $counts $name]}]]]
 }
 

@@ -9,6 +9,9 @@ namespace eval ::pumgy::notch {
     # within one step of either edge fails.
     variable spread 3.0
     variable points 50
+    # how far the full-Gm operating point's rail may lie from the prediction
+    # and still be taken as the regulated state (V)
+    variable rail_slack 0.05
 }
 
 # sources
@@ -106,7 +109,7 @@ proc ::pumgy::notch::predictions {design corner} {
 # operating point
 
 # Node voltages that print wrote as "name = value" lines, those of the
-# notch's own nodes (xdut.) as a dict
+# notch's own nodes (xdut.) and its rail vddg as a dict
 proc ::pumgy::notch::ReadNodes {path} {
     set nodes [dict create]
     foreach line [split [::pumgy::read_file $path] \n] {
@@ -117,11 +120,11 @@ proc ::pumgy::notch::ReadNodes {path} {
                 || ![regexp $::pumgy::spice::number $value]} {
             return -code error "notch: [::pumgy::display $path]: line \"$line\" is not name = number"
         }
-        if {[string match xdut.* $name] && [string first # $name] < 0} {
+        if {($name eq "vddg" || [string match xdut.* $name]) && [string first # $name] < 0} {
             dict set nodes $name $value
         }
     }
-    if {![dict exists $nodes xdut.vddg]} {
+    if {![dict exists $nodes vddg]} {
         return -code error "notch: [::pumgy::display $path] has no vddg"
     }
     return $nodes
@@ -154,12 +157,31 @@ proc ::pumgy::notch::operating_point {design models cells supply corner dir} {
     set nodes [file join [file normalize $dir] nodes.txt]
     file delete $nodes
     set blocks [list [Alters $notch [::pumgy::words::full $notch 0] $supply] op \
-        {let idd = -i(vdd)} {let vddg = v(xdut.vddg)} {print idd vddg} "print all > $nodes"]
+        {let idd = -i(vdd)} {let rail = v(vddg)} {print idd rail} "print all > $nodes"]
     set deck [Deck $port_template $design $dir operating_point [dict create MODELS $models CELLS $cells \
-        SUPPLY $supply NODESETS [format ".nodeset v(xdut.vddg)=%.4f v(xdut.xreg.vset)=%.4f" $rail $setpoint] \
+        SUPPLY $supply NODESETS [format ".nodeset v(vddg)=%.4f v(xdut.xreg.vset)=%.4f" $rail $setpoint] \
         BLOCKS [join $blocks \n]]]
-    set values [::pumgy::spice::run $deck $dir {idd vddg}]
-    dict create idd [dict get $values idd] vddg [dict get $values vddg] nodes [ReadNodes $nodes]
+    set values [::pumgy::spice::run $deck $dir {idd rail}]
+    regulated $design $corner [dict get $values rail]
+    dict create idd [dict get $values idd] vddg [dict get $values rail] nodes [ReadNodes $nodes]
+}
+
+# Fails unless an operating point at full Gm is the regulated state, its
+# rail within rail_slack of the design's predicted rail. The regulator's
+# second state has the rail near vdd (1.19 V at tt_27, where the regulated
+# rail is 0.94 V), and a bench that started from it would read every word
+# wrong. The current is left to the rows, because a planted fault may
+# change it in the regulated state.
+proc ::pumgy::notch::regulated {design corner rail} {
+    variable rail_slack
+    if {![regexp $::pumgy::spice::number $rail]} {
+        return -code error "notch: the operating point's rail \"$rail\" is not a number"
+    }
+    lassign [start_point $design $corner] predicted
+    if {abs($rail - $predicted) > $rail_slack} {
+        return -code error [format "notch: the operating point at %s (vddg %.4f V) is not the regulated state (vddg %.4f V predicted)" \
+            $corner $rail $predicted]
+    }
 }
 
 # notch search

@@ -12,6 +12,10 @@ namespace eval ::pumgy::regulator {
     variable turn_on 1.01e-6
     variable span 19.9e-6
     variable window 2e-6
+
+    # the strap of an I/Q pair: the kit's met5 resistor, at most 50 mohm
+    variable strap_model sky130_fd_pr__res_generic_m5
+    variable strap_max 0.05
 }
 
 # A copy of the regulator's netlist with the bench's probes: a source in
@@ -52,10 +56,13 @@ proc ::pumgy::regulator::probe_copy {netlist} {
 
 # The units of the design's word structure: x0 is Gm1's first unit, the one
 # measured, x1 Gm2's first, whose free ports give the trip point; both are
-# in the lowest word, on the enable low, and every other unit is on rest
-proc ::pumgy::regulator::Units {design} {
+# in the lowest word, on the enable low, and every other unit is on rest.
+# The follower's units (copy q) sit on vddgq, each with its ports at its own
+# trip point, and none is measured.
+proc ::pumgy::regulator::Units {design {copy ""}} {
     set notch [::pumgy::design::notch $design]
     set enable [dict get $notch enable]
+    set rail [expr {$copy eq "" ? "vddg" : "vddg$copy"}]
     set enables {}
     set units {}
     set order {}
@@ -74,18 +81,36 @@ proc ::pumgy::regulator::Units {design} {
     set number 0
     foreach index $order {
         set en [lindex $enables $index]
-        set ports [expr {$number == 0 ? "mp mn op on" : "c$number c$number c$number c$number"}]
-        lappend units "x$number $ports $en eb$number vddg vss gm_unit"
-        foreach side {n p} rail {vss vdd} {
+        set trip $copy$number
+        set ports [expr {$number == 0 && $copy eq "" ? "mp mn op on" : "c$trip c$trip c$trip c$trip"}]
+        lappend units "x$copy$number $ports $en eb$trip $rail vss gm_unit"
+        foreach side {n p} supply {vss vdd} {
             set size [dict get $enable $side]
             set width [expr {[dict get $size w] * [dict get $size nf]}]
-            lappend units "xe$side$number eb$number $en $rail $rail [::pumgy::design::model $design $side]\
+            lappend units "x${copy}e$side$number eb$trip $en $supply $supply [::pumgy::design::model $design $side]\
                 w=[::pumgy::netlist::Number $width] l=[::pumgy::netlist::Number [dict get $size l]]\
                 nf=[dict get $size nf] [::pumgy::netlist::junctions $width [dict get $size nf]]"
         }
         incr number
     }
     list [join $enables] [join $units \n]
+}
+
+# The met5 strap between the vddg pins of an I/Q pair, from nodes a to b,
+# as the kit's metal resistor of the design's width and length
+proc ::pumgy::regulator::strap {design a b} {
+    variable strap_model
+    set size [dict get [::pumgy::design::regulation $design] strap]
+    format "rstrap %s %s %s w=%s l=%s" $a $b $strap_model \
+        [::pumgy::netlist::Number [dict get $size w]] [::pumgy::netlist::Number [dict get $size l]]
+}
+
+# The follower of a pair: a second regulator with follow high, so shut down,
+# its units on vddgq and the strap from the leader's vddg
+proc ::pumgy::regulator::Follower {design} {
+    lassign [Units $design q] enables units
+    join [list "* the follower: follow high, its regulator shut down and its units on vddgq" \
+        "xregq $enables vdd vddgq vdd vss rail_regulator" $units [strap $design vddg vddgq]] \n
 }
 
 # the share of vddg that the rail divider feeds the buffer, from the
@@ -122,28 +147,49 @@ proc ::pumgy::regulator::Waveform {path columns} {
     return $values
 }
 
-# Runs the bench in dir and returns its figures and a dict of reasons for
-# the verdicts and for a figure left out. models is the text of the
-# model lines (with .temp), cells the netlist of rail_regulator and
-# gm_unit, target the design's gm target at the corner (mS) and rail its
-# predicted vddg (V), where the operating point search starts.
-proc ::pumgy::regulator::run {design models cells supply target rail dir} {
+# Runs the bench in dir for one copy (copies 1) or for an I/Q pair (copies
+# 2) and returns its figures and a dict of reasons for the verdicts and for
+# a figure left out. models is the text of the model lines (with .temp),
+# cells the netlist of rail_regulator and gm_unit, target the design's gm
+# target at the corner (mS) and rail its predicted vddg (V), where the
+# operating point search starts.
+proc ::pumgy::regulator::run {design models cells supply target rail dir {copies 1}} {
     variable template
     variable printed
+
+    if {$copies ni {1 2}} {
+        return -code error "regulator: the bench runs one copy or a pair, not $copies copies"
+    }
+    lassign [Units $design] enables units
+    set names $printed
+    if {$copies == 2} {
+        set follower [Follower $design]
+        set follower_print {let {$name}_vddgq = v(vddgq)
+  print {$name}_vddgq}
+        lappend names lo_vddgq hi_vddgq
+    } else {
+        set follower "* one copy alone"
+        set follower_print "* one copy alone"
+    }
+    file mkdir $dir
+    set deck [::pumgy::spice::fill [::pumgy::read_file $template] [dict create \
+        MODELS $models CELLS [probe_copy $cells] SUPPLY $supply ENABLES $enables UNITS $units \
+        FOLLOWER $follower FOLLOWER_PRINT $follower_print RAIL $rail \
+        SETPOINT [format %.4f [expr {$rail * [Divider $design]}]] DIR [file normalize $dir]]]
+    set path [file join $dir regulator.sp]
+    ::pumgy::write_file $path $deck
+    set values [::pumgy::spice::run $path $dir $names]
+    figures $dir $values $target
+}
+
+# The figures and reasons from the values that the bench printed and the
+# waveforms that it wrote in dir
+proc ::pumgy::regulator::figures {dir values target} {
     variable step_up
     variable step_down
     variable turn_on
     variable span
     variable window
-
-    lassign [Units $design] enables units
-    file mkdir $dir
-    set deck [::pumgy::spice::fill [::pumgy::read_file $template] [dict create \
-        MODELS $models CELLS [probe_copy $cells] SUPPLY $supply ENABLES $enables UNITS $units \
-        RAIL $rail SETPOINT [format %.4f [expr {$rail * [Divider $design]}]] DIR [file normalize $dir]]]
-    set path [file join $dir regulator.sp]
-    ::pumgy::write_file $path $deck
-    set values [::pumgy::spice::run $path $dir $printed]
 
     set figures [dict create target_ms $target]
     set reasons [dict create]
@@ -155,6 +201,10 @@ proc ::pumgy::regulator::run {design models cells supply target rail dir} {
         dict set figures supply_${word}_ma [expr {[dict get $values ${word}_idd] * 1e3}]
         dict set figures vsg_${word}_v [dict get $values ${word}_vsg]
         dict set figures drop_${word}_mv [expr {[dict get $values ${word}_drop] * 1e3}]
+        # a pair's strap drop, from the leader's rail to the follower's
+        if {[dict exists $values ${word}_vddgq]} {
+            dict set figures strap_${word}_mv [expr {1e3 * ([dict get $values ${word}_vddg] - [dict get $values ${word}_vddgq])}]
+        }
 
         set tv [Waveform [file join $dir ${word}_tv] 3]
         set ti [Waveform [file join $dir ${word}_ti] 3]

@@ -21,6 +21,20 @@ namespace eval ::pumgy::sizer {
     # target holds at the inverters' own rail.
     variable reference ss_m40
     variable dropout 0.010
+    # An I and a Q notch share the leader's regulator, so its pass device
+    # carries this many cores at full Gm within the dropout.
+    variable cores 2
+    # The pass device takes the shortest of these lengths whose leakage with
+    # its gate at vdd stays under leak_share of the lightest word's two
+    # units at every corner. At L 0.35 um the pass device of two cores leaks
+    # about 0.75 mA at ff 85 C, as much as the 1 plus 1 word draws, and the
+    # rail then sits on the leakage after turn-on until vset has ramped up.
+    variable pass_lengths {0.35 0.5 0.7}
+    variable leak_share 0.25
+    # The met5 strap between the vddg pins of two abutted copies, w by l um:
+    # one square, at most 50 mohm at the kit's highest sheet resistance, so
+    # the two cores' rails differ by well under 0.3 mV.
+    variable strap {w 50 l 50}
     variable switch_drop 0.005
     # The switches' schematic drop is sized for the budget over this factor,
     # the largest extracted over schematic switch resistance of the units
@@ -362,11 +376,12 @@ proc ::pumgy::sizer::targets {corners length size} {
 
 # One unit at one corner, its transconductor size times the table's
 # inverter, loads in proportion: the inverters' rail, the rail vddg that the
-# regulator sets, gm, go, supply current, switch drop and the on and off
-# two-ports of the half circuit. head and foot are the switches' widths in
-# um. Where the target is out of reach the loop saturates, and the pass
-# device leaves vddg at the supply less its share of the dropout. Drops are
-# the schematic's; the wiring allowance enters only the switches' sizing.
+# regulator sets, gm, go, supply current, switch drop, the on and off
+# two-ports of the half circuit and its trip point. head and foot are the
+# switches' widths in um. Where the target is out of reach the loop
+# saturates, and the pass device leaves vddg at the supply less its share of
+# the dropout. Drops are the schematic's; the wiring allowance enters only
+# the switches' sizing.
 proc ::pumgy::sizer::unit {corner length excess size gm_target head foot} {
     variable load_ratio
     variable dropout
@@ -404,7 +419,7 @@ proc ::pumgy::sizer::unit {corner length excess size gm_target head foot} {
         $size $loads $cross]
     dict create corner $corner rail $inner vddg $vddg saturated $saturated gm $g go $go \
         gds $gds gm_inverter $gm current $current drop $drop on $on off $off excess $excess \
-        length $length
+        length $length trip $vtrip
 }
 
 # A unit's two-port of its half circuit from one inverter's y entries, each
@@ -1080,6 +1095,7 @@ proc ::pumgy::sizer::evaluate {setting design target} {
         dict set per_corner $corner rail [dict get $unit rail]
         dict set per_corner $corner vddg [dict get $unit vddg]
         dict set per_corner $corner saturated [dict get $unit saturated]
+        dict set per_corner $corner unit_current [expr {$size * [dict get $unit current]}]
         dict set per_corner $corner gm [expr {$size * [dict get $unit gm]}]
         dict set per_corner $corner go [expr {$size * [dict get $unit go]}]
         dict set per_corner $corner passive_3sigma [MismatchLow $unit $design $cn $banks]
@@ -1147,16 +1163,49 @@ proc ::pumgy::sizer::MismatchLow {unit design cn banks} {
 
 # pass device of the regulator: at the reference corner and full Gm it drops
 # what the switches leave of the dropout, with the wiring allowance, at a
-# source-gate voltage of 1.15 V
-proc ::pumgy::sizer::pass_device {current} {
+# source-gate voltage of 1.15 V. per_corner gives each corner's rail and
+# one unit's current, against which its leakage is held.
+proc ::pumgy::sizer::pass_device {current per_corner} {
     variable reference
     variable dropout
     variable switch_drop
     variable wiring
-    variable switch_length
-    set resistance [SwitchResistance $reference p 1.15]
-    set width [expr {$wiring * $current * $resistance / ($dropout - $switch_drop)}]
-    list w 10 l $switch_length nf [Fingers $width 10 0]
+    variable pass_lengths
+    variable leak_share
+    dict for {corner figures} $per_corner {
+        set unit [dict get $figures unit_current]
+        if {![string is double -strict $unit] || $unit <= 0} {
+            return -code error "sizer: unit current $unit at $corner is not a positive number"
+        }
+    }
+    set tried {}
+    foreach length $pass_lengths {
+        set resistance [::pumgy::tables::lookup_switch switch_$reference rpw -l $length -vg 1.15]
+        set width [expr {$wiring * $current * $resistance / ($dropout - $switch_drop)}]
+        set nf [Fingers $width 10 0]
+        set worst {}
+        dict for {corner figures} $per_corner {
+            set leak [pass_leakage $corner $length [expr {10 * $nf}] [dict get $figures vddg]]
+            set share [expr {$leak / (2 * [dict get $figures unit_current])}]
+            if {$worst eq "" || $share > [lindex $worst 0]} {
+                set worst [list $share $corner]
+            }
+        }
+        if {[lindex $worst 0] <= $leak_share} {
+            return [list w 10 l $length nf $nf]
+        }
+        lappend tried [format "L %s um leaks %.2f of the lightest word at %s" $length {*}$worst]
+    }
+    return -code error "sizer: no pass device length keeps its leakage under $leak_share of the lightest word: [join $tried {; }]"
+}
+
+# Leakage (A) of a pass device of width um and length at a corner, its gate
+# and source at vdd and its drain on the rail, from the device table's
+# current at VSG 0. A drop under the table's least VSD (0.1 V) is read
+# there, which reads the leakage high.
+proc ::pumgy::sizer::pass_leakage {corner length width rail} {
+    set drop [expr {max([Vdd $corner] - $rail, 0.1)}]
+    expr {1e-6 * $width * [::pumgy::tables::lookup pfet_01v8_lvt_$corner id/w -l $length -vds $drop -vgs 0]}
 }
 
 # The regulator's devices for a unit, with the unit's gm target at the
@@ -1604,13 +1653,17 @@ proc ::pumgy::sizer::design_text {result} {
             set current [dict get $figures supply]
         }
     }
-    set pass [pass_device $current]
+    variable cores
+    variable strap
+    set pass [pass_device [expr {$cores * $current}] $per_corner]
     variable reference
     set regulator [regulator_devices [dict get $design unit] [expr {[dict get $per_corner $reference gm]}]]
     lappend lines "# gm of one unit that the regulator holds (mS) and the rail vddg (V) predicted at each corner;" \
-        "# the regulator's pass device, its other devices (w of one finger, resistors and MiM units in um)" \
+        "# the regulator's pass device for the two cores of an I/Q pair, the met5 strap between the" \
+        "# vddg pins of the pair, the regulator's other devices (w of one finger, resistors and MiM units in um)" \
         "# and the multiplicities of its mirror devices" "regulation \{" "    gm_ms {$gm}" "    vddg_v {$vddg}" \
         "    pass {w [Number [dict get $pass w]] l [Number [dict get $pass l]] nf [dict get $pass nf]}" \
+        "    strap {w [Number [dict get $strap w]] l [Number [dict get $strap l]]}" \
         "    devices \{"
     dict for {name parts} [dict get $regulator devices] {
         set shown {}

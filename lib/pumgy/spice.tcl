@@ -290,6 +290,76 @@ proc ::pumgy::spice::parse {text names} {
     return $values
 }
 
+# The nets inside instances of a netlist's subcircuits, as ngspice names
+# them (xi.xreg.pb), for instances {{name subcircuit} ...} at the top.
+# Ports are left out, since they are the caller's nets, and so are the nets
+# inside devices of the kit's models, whose subcircuits are not in text. A
+# device line is its name, its nodes, then its model or subcircuit and any
+# parameters (name=value).
+proc ::pumgy::spice::inner_nets {text instances} {
+    set subcircuits [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        set tokens [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $tokens] == 0 || [string index [lindex $tokens 0] 0] eq "*"} {
+            continue
+        }
+        switch -- [lindex $tokens 0] {
+            .subckt {
+                set name [lindex $tokens 1]
+                dict set subcircuits $name [dict create ports [lrange $tokens 2 end] devices {}]
+            }
+            .ends {
+                set name ""
+            }
+            default {
+                if {$name ne "" && [string index [lindex $tokens 0] 0] ne "."} {
+                    dict with subcircuits $name {
+                        lappend devices $tokens
+                    }
+                }
+            }
+        }
+    }
+    set nets {}
+    foreach instance $instances {
+        lassign $instance prefix subcircuit
+        if {![dict exists $subcircuits [string tolower $subcircuit]]} {
+            return -code error "spice: the netlist has no subcircuit $subcircuit"
+        }
+        lappend nets {*}[InnerNets $subcircuits [string tolower $prefix] [string tolower $subcircuit]]
+    }
+    return $nets
+}
+
+proc ::pumgy::spice::InnerNets {subcircuits prefix subcircuit} {
+    set body [dict get $subcircuits $subcircuit]
+    set ports [dict get $body ports]
+    set nets {}
+    set calls {}
+    foreach tokens [dict get $body devices] {
+        set first [lsearch -glob $tokens *=*]
+        set last [expr {$first < 0 ? [llength $tokens] - 1 : $first - 1}]
+        if {$last < 2} {
+            return -code error "spice: device line \"[join $tokens]\" of $subcircuit has no nodes"
+        }
+        foreach node [lrange $tokens 1 $last-1] {
+            if {$node ni $ports && $node ni {0 gnd} && $node ni $nets} {
+                lappend nets $node
+            }
+        }
+        if {[dict exists $subcircuits [lindex $tokens $last]]} {
+            lappend calls [list [lindex $tokens 0] [lindex $tokens $last]]
+        }
+    }
+    set named [lmap net $nets {expr {"$prefix.$net"}}]
+    foreach call $calls {
+        lassign $call instance inner
+        lappend named {*}[InnerNets $subcircuits $prefix.$instance $inner]
+    }
+    return $named
+}
+
 # Looked up on every start, because a test may change PATH
 proc ::pumgy::spice::OnPath {program} {
     if {![info exists ::env(PATH)]} {

@@ -97,16 +97,9 @@ proc ::pumgy::words::check {notch word} {
     }
 }
 
-# A name for vectors and messages (w5_5_15), and the word it names
+# A name for vectors and messages (w5_5_15)
 proc ::pumgy::words::name {word} {
     return w[join $word _]
-}
-
-proc ::pumgy::words::parse {name} {
-    if {![regexp {^w([0-9]+)_([0-9]+)_([0-9]+)$} $name -> n1 n2 code]} {
-        return -code error "words: $name names no word"
-    }
-    list [scan $n1 %d] [scan $n2 %d] [scan $code %d]
 }
 
 # Fails unless results (a dict keyed by word) holds every word of expected
