@@ -15,7 +15,7 @@ namespace eval ::pumgy::startup {
 
     # A rail above this at t = 0 means that the event did not start from
     # all-off (V). All-off at ff 85 C, the pass device's leakage holds one
-    # copy's vddg at 0.2 V, and a pair's at 0.41 V, since both pass devices
+    # copy's vddg at 23 mV, and a pair's at 45 mV, since both pass devices
     # leak and only the leader's pull-down is on. The lowest regulated rail
     # is about 0.74 V.
     variable start_max 0.3
