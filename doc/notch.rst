@@ -272,7 +272,7 @@ In the sign-off run ``signoff run signoff/notch.toml`` (40 samples per corner, o
 
 iq_spread is met at every corner, with the widest 3-sigma points at ss_m40 (-1.05 and +1.18 %). With a regulator per copy they ran from -22.1 and +24.1 % (ff_85) to -29.9 and +33.1 % (tt_m40), because each copy's regulator set its own unit gm. One copy's notch still spreads by 6.6 to 9.6 % at one sigma. The regulator's own mismatch sets that spread, and on the shared rail it moves both copies together, so the I/Q row does not see it. The planned row regulator_gm_spread (at most 5 % at 3 sigma) will hold it (Rail regulator, Not done yet). Note that ngspice does not apply ``m`` to the kit's mismatch, which divides by the square root of ``mult``, so the netlist writer writes ``mult`` beside ``m`` as the kit's xschem symbols do.
 
-dm_to_cm misses at the three -40 C corners, by up to 15 % (1.15 % at ss_m40). tests/conversion.test holds one sample's conversion (seed 1, tt_27, 0.276 %) against a hand figure from the sample's own inverters. The plan's figure from Gm2's imbalance alone reads 0.094 %, a third of the bench's, and stays in as a listed miss. A common-mode current at P reaches the port with a share of 0.66, not the plan's 40 %, and Gm1's imbalance and its loads' at G, which see the larger swing, each add about twice Gm2's share. The hand figure with every inverter's gm and gds imbalance through the two-node common-mode loop reads 0.245 % (0.89 times), and the test holds it to 0.6 to 1.5 times. It leaves out the rail (about 7 %), the devices' capacitance (about 2 %) and the bank, which converts 0.04 % at w5_5_8 even without mismatch and nothing with ideal capacitors in its place. The figures of this paragraph come from the bench with a regulator per copy.
+dm_to_cm misses at the three -40 C corners, by up to 15 % (1.15 % at ss_m40). tests/conversion.test holds one sample's conversion (seed 1, tt_27, 0.200 % for the I copy of the pair) against a hand figure from the sample's own inverters. The plan's figure from Gm2's imbalance alone reads 0.089 %, 0.45 times the bench's (0.094 % against 0.276 %, a third, on the bench with a regulator per copy), and stays in as a listed miss. A common-mode current at P reaches the port with a share of 0.66, not the plan's 40 %, and Gm1's imbalance and its loads' at G, which see the larger swing, each add about twice Gm2's share. The hand figure with every inverter's gm and gds imbalance through the two-node common-mode loop reads 0.256 % (1.28 times; 0.245 % and 0.89 times on the bench with a regulator per copy), and the test holds it to 0.6 to 1.5 times. It leaves out the rail (about 7 % on the earlier bench), the devices' capacitance (about 2 %) and the bank, which converts 0.04 % at w5_5_8 even without mismatch and nothing with ideal capacitors in its place. The share at P, the loop's description and the terms left out come from the bench with a regulator per copy; the figures of the pair come from a run of tests/conversion.test on this change.
 
 tests/mismatch.test checks the figures' arithmetic and picks, and one sample at tt_27 (seed 3) against the same netlist and seed with one copy at a time driven by a current, as the rgyr bench drives it. Both copies' notches agree within 1e-4 and the I/Q difference within 0.01 %, which also shows that the seed gives each copy the same mismatch in both decks. Its checks of the start and of the strap are listed under Checks.
 

@@ -19,9 +19,10 @@ namespace eval ::conversion {
     variable word {5 5 8}
     variable pi [expr {acos(-1)}]
     # The hand figure must lie within 0.6 to 1.5 times the bench's. On both
-    # copies of seeds 1 to 3 it came out at 0.64 to 1.22 times, short by the
-    # terms listed at conversion-2.3, and on this sample at 0.89 times, so a
-    # figure off by a factor of 2 either way still fails.
+    # copies of seeds 1 to 3 it came out at 0.64 to 1.22 times on the bench
+    # with a regulator per copy, short by the terms listed at conversion-2.3,
+    # and on this sample of the pair at 1.28 times, so a figure off by a
+    # factor of 2 either way still fails.
     variable low 0.6
     variable high 1.5
 }
@@ -90,7 +91,7 @@ proc ::conversion::inverters {} {
         return $inverters
     }
     set sample [sample]
-    set text [pumgy::read_file [file join [dict get $sample dir] sample mismatch.sp]]
+    set text [pumgy::read_file [file join [dict get $sample dir] sample sample.sp]]
 
     set names {}
     set lines [list "set num_threads=1" [pumgy::notch::Alters [pumgy::design::notch $design] $word 1.2] op]
