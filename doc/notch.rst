@@ -199,7 +199,7 @@ Each port is driven by 1 V differentially at 0 V common mode, so the sources' cu
 
 The strap's resistance is read on the first sweep from a twin of it, alone in the same deck with 1 V of AC across it. The model's resistance parameter is its value at the nominal temperature, and ngspice ignores the model's tref, so the temperature coefficients act from 27 C. The twin therefore gives the resistance that the simulation uses at the corner.
 
-Each sample runs in one ngspice start. The start first finds the pair's operating point at full Gm without mismatch (MC_MM_SWITCH 0), from the predicted rail on both pins and the set point on the leader, with the follower's regulator shut down. It writes every net of the pair to a file as a ``.nodeset`` line (``echo`` in the control block) and then sources the sample's deck, which includes that file. Every operating point of the sample then starts from the nominal one and converges without gmin stepping. Started from the predictions alone, the sample's search fell back to gmin stepping and overflowed in a poly resistor model in 2 of the 280 samples (ss_m40 sample 4, ff_m40 sample 11). An earlier version of the bench found the nominal point in a start of its own, which made two starts per sample. One sample took 4.8 s at tt_27 (seed 1) with three other runs on the machine. No timing on an idle core has been made yet.
+Each sample runs in one ngspice start. The start first finds the pair's operating point at full Gm without mismatch (MC_MM_SWITCH 0), from the predicted rail on both pins and the set point on the leader, with the follower's regulator shut down. It writes every net of the pair to a file as a ``.nodeset`` line (``echo`` in the control block) and then sources the sample's deck, which includes that file. Every operating point of the sample then starts from the nominal one and converges without gmin stepping. Started from the predictions alone, the sample's search fell back to gmin stepping and overflowed in a poly resistor model in 2 of the 280 samples (ss_m40 sample 4, ff_m40 sample 11). An earlier version of the bench found the nominal point in a start of its own, which made two starts per sample. One sample (seed 1) took 5.2 s at tt_27 and 9.2 s at ss_m40 on a core of its own, held there by taskset while a two-core CI run used two other cores, about what the two starts took before (5.1 and 9.2 s).
 
 In the sign-off run ``signoff run signoff/notch.toml`` (40 samples per corner, on the schematic):
 
@@ -276,7 +276,7 @@ dm_to_cm misses at the three -40 C corners, by up to 15 % (1.15 % at ss_m40). te
 
 tests/mismatch.test checks the figures' arithmetic and picks, and one sample at tt_27 (seed 3) against the same netlist and seed with one copy at a time driven by a current, as the rgyr bench drives it. Both copies' notches agree within 1e-4 and the I/Q difference within 0.01 %, which also shows that the seed gives each copy the same mismatch in both decks. Its checks of the start and of the strap are listed under Checks.
 
-``make montecarlo`` runs the bench at 300 seeds at every corner outside CI (``make -j8 montecarlo``; SAMPLES and CORNERS narrow it) into build/montecarlo, and ``bin/pumgy montecarlo`` then draws a histogram of each figure and corner and writes the table Monte Carlo of the mismatch bench. Its last run was on the netlists of 45f5295, with a regulator per copy (``make -j6 montecarlo``, 2100 samples on six cores in about 28 minutes, no run failed). It gave the I/Q difference a sigma of 8.1 to 11.6 % and the conversion's mean plus three sigma 0.76 to 1.18 %, over 1 % at the three -40 C corners, with the least Re Z at the lowest word 11.7 ohm (ss_m40). It has not been run on the shared regulator.
+``make montecarlo`` runs the bench at 300 seeds at every corner outside CI (``make -j8 montecarlo``; SAMPLES and CORNERS narrow it) into build/montecarlo, and ``bin/pumgy montecarlo`` then draws a histogram of each figure and corner and writes the table Monte Carlo of the mismatch bench. Its run on the netlists of this change, with the I/Q pair on one regulator (``make -j6 montecarlo`` held to six cores, 2100 samples in 42 minutes beside a two-core CI run, no run failed), gives the I/Q difference 3-sigma points from -0.60 and +0.71 % (ff_85) to -1.07 and +1.16 % (ss_m40), within the 3 % row at every corner, and one copy's notch a sigma over its mean of 5.6 to 8.3 %. The conversion's mean plus three sigma is 0.75 to 0.93 % at the 27 and 85 C corners and 1.06 to 1.18 % at the three -40 C corners, over the 1 % row, and the least Re Z at the lowest word is 9.4 ohm (ss_m40). The run before, on the netlists of 45f5295 with a regulator per copy, gave the I/Q difference a sigma of 8.1 to 11.6 %.
 
 Settling
 --------
@@ -312,5 +312,4 @@ Not done
 - The depth is taken with the TIA's peak tuned by co1 only, as one of the paper's two ways. With co2 the TIA's peak impedance, and so the depth, would differ.
 - The depth's off state is the notch all-off, which still presents Cnotch in series with the idle nodes to the port.
 - One copy's notch spreads by 6.6 to 9.6 % at one sigma with the regulator's mismatch, which no row limits yet (Rail regulator, Not done yet).
-- The 300-seed Monte Carlo has not been run on the shared regulator, and a mismatch sample has not been timed on an idle core.
 - The regulator's second operating point still exists. The benches avoid it by their start point and KLU, and the guard fails a bench that lands in it.
