@@ -172,7 +172,7 @@ From the sign-off run ``signoff run signoff/notch.toml`` on the design of this c
      -
      - at least 20 (stretch)
 
-Every binding row of these benches is met on the schematic at every corner. The tightest are tune_low at ff_m40 (22.9 MHz against 25 MHz) and tune_high at ss_85 (85.1 against 80 MHz), each with the sizer's 8 % frequency margin less about 1 %. The rows stay open in signoff/pending until the notch is laid out and extracted. The sizer's predictions beside these figures are in Sizing the notch, The notch against the sizer.
+Every binding row of these benches is met on the schematic at every corner. The tightest are tune_low at ff_m40 (22.9 MHz against 25 MHz) and tune_high at ss_85 (85.1 against 80 MHz), each with the sizer's 8 % frequency margin less about 1 %. With the extracted gm_unit in place of the schematic unit, tune_high and passive fail: the highest notch falls below 80 MHz at ss_85, ss_m40, tt_85 and tt_27, and Re Z at full Gm turns negative at every corner but ff_85, so these margins do not survive the unit's layout. The sizer's predictions beside these figures are in Sizing the notch, The notch against the sizer.
 
 Checks
 ------

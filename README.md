@@ -54,4 +54,4 @@ PUMGY sizes and builds a tunable gyrator notch for a current-mode receiver base-
 
 ## Status
 
-The sizer (Sizing the notch, in doc/) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (gm_unit: the switched Nauta unit). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (Device, inverter and kit tables), and the equations of the front-end paper are checked against ngspice AC on linear models (Equations of the notch and the TIA). The notch core and the Cgyr bank have their netlists, and the sizer's model agrees with ngspice AC on the transistor core within 1.2 % in frequency at every corner, with its Re Z at full Gm 1.0 to 2.2 ohm low, which the sizer's allowance covers (notch_core and cgyr_bank). The rail regulator has its netlist, sized by the sizer, and its own bench, whose rows regulator_* are met on the schematic at every corner for one copy and for an I/Q pair (Rail regulator). Its loads in that bench are the gm_unit schematic, and it is not laid out. The top cell notch joins the core and the regulator, and its pins follow and vddg let an I and a Q copy share one regulator: the copy with follow low leads and makes the rail, the one with follow high runs from it through a met5 strap, and both must take the same word. Its tune, rgyr, supply, depth, settling and start-up benches run on the schematic at every corner, the start-up bench for one copy and for the pair, and its mismatch bench runs the pair at 40 samples per corner, one ngspice start each (The notch and its benches). On the schematic every binding row is met except dm_to_cm, which misses at the three -40 C corners. One copy's notch still spreads by 6.6 to 9.6 % at one sigma with the regulator's own mismatch, which moves both copies together. The rest of the plan (the blocker module, the control step, and the bank's, the regulator's and the notch's layout) is not built yet, and every specification row is open in signoff/pending, the rows met on the schematic because the notch has no layout.
+The sizer (Sizing the notch, in doc/) writes design/notch.tcl from the specification's rows and the committed tables. The unit cell gm_unit at the sized dimensions is drawn, passes DRC, LVS and extraction in signoff and the project's layout check, and is characterised after extraction at every corner (gm_unit: the switched Nauta unit). signoff's DRC does not run the antenna rules and runs the density rules only on cells marked as finished tiles, which gm_unit is not, and no row of gm_unit is simulated with mismatch. The device, inverter, switch, MiM, resistor and mismatch tables are generated for every corner (Device, inverter and kit tables), and the equations of the front-end paper are checked against ngspice AC on linear models (Equations of the notch and the TIA). The notch core and the Cgyr bank have their netlists, and the sizer's model agrees with ngspice AC on the transistor core within 1.2 % in frequency at every corner, with its Re Z at full Gm 1.0 to 2.2 ohm low, which the sizer's allowance covers (notch_core and cgyr_bank). The rail regulator has its netlist, sized by the sizer, and its own bench, whose rows regulator_* are met on the schematic at every corner for one copy and for an I/Q pair (Rail regulator). Its loads in that bench are the gm_unit schematic, and it is not laid out. The top cell notch joins the core and the regulator, and its pins follow and vddg let an I and a Q copy share one regulator: the copy with follow low leads and makes the rail, the one with follow high runs from it through a met5 strap, and both must take the same word. Its tune, rgyr, supply, depth, settling and start-up benches run on the schematic at every corner, the start-up bench for one copy and for the pair, and its mismatch bench runs the pair at 40 samples per corner, one ngspice start each (The notch and its benches). On the schematic every binding row is met except dm_to_cm, which misses at the three -40 C corners. With the extracted gm_unit in the core, tune_high and the project's passive row fail as well. One copy's notch still spreads by 6.6 to 9.6 % at one sigma with the regulator's own mismatch, which moves both copies together. The rest of the plan (the blocker module, the control step, and the bank's, the regulator's and the notch's layout) is not built yet, and every specification row is open in signoff/pending, the rows met on the schematic because the notch has no layout, and tune_high and passive because they fail with the extracted gm_unit.
